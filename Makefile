@@ -1,0 +1,39 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/kuttle_tick.toml
+
+.PHONY: all rtrim check-generated test loop signoff pending clean \
+        sweep-trim-dc-seeds sweep-crossings
+
+all: rtrim divider
+
+include rtl/divider.mk
+
+# GENERATED NETLISTS
+rtrim: spice/kt_rtrim.spice
+
+spice/kt_rtrim.spice: spice/gen_rtrim.py
+	$(PYTHON) spice/gen_rtrim.py $@
+
+check-generated:
+	@mkdir -p build/check
+	$(PYTHON) spice/gen_rtrim.py build/check/kt_rtrim.spice
+	diff -u spice/kt_rtrim.spice build/check/kt_rtrim.spice
+
+# TESTS
+test: check-generated
+	$(PYTHON) -m pytest -q tests
+
+# LOOP AT TYPICAL
+loop: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# SIGN-OFF
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

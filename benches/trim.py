@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Trim search at 27 C and 1.2 V, then drift at the best code over 0, 27, 50 and 70 C."""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kuttle_tick import freq  # noqa: E402
+
+TARGET_MHZ = 1.0
+WINDOW_START = 100e-6    # as the loop bench's post script
+LOCK_TOL_PCT = 1.0
+PARALLEL = 3             # ngspice runs at a time, one thread each
+SEARCH_CODES = (16, 48)
+DRIFT_TEMPS = (0, 27, 50, 70)
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"trim: {name} is not set")
+    return value
+
+
+def loop_body():
+    """The loop deck's circuit and pins, without its title and control block."""
+    text = LOOP_DECK.read_text()
+    start = text.index(".include spice/kt_core.spice")
+    stop = text.index(".control")
+    tran = re.search(r"^tran .*$", text[stop:], re.M)
+    if not tran:
+        sys.exit("trim: the loop deck has no transient")
+    body = text[start:stop].replace(".include spice/", f".include {ROOT / 'spice'}/")
+    return body, tran.group(0)
+
+
+def with_code(body, code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} out of range 0..63")
+    for bit in range(6):
+        high = (code >> bit) & 1
+        pin = f"T{bit}"
+        body, count = re.subn(rf"^RT{bit} .*$", f"RT{bit} {'VDD ' + pin if high else pin + ' 0'} 1k", body, flags=re.M)
+        if count != 1:
+            raise ValueError(f"loop deck has no single RT{bit} line")
+    return body
+
+
+def run(code, temp, work, header, netlist):
+    body, tran = loop_body()
+    name = f"code{code}_t{temp}"
+    deck = work / f"{name}.sp"
+    data = work / f"{name}.dat"
+    deck.write_text("\n".join([
+        f"kuttle-tick trim run, code {code}, {temp} C",
+        f".include {header}",
+        f".temp {temp}",
+        f".include {netlist}",
+        with_code(body, code),
+        ".control",
+        "save v(CLK)",
+        tran,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} v(CLK)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|timestep too small", log.read_text(), re.I | re.M):
+        sys.exit(f"trim: ngspice failed for code {code} at {temp} C, see {log}")
+    table = freq.load(data)
+    vdd = float(environment("SIGNOFF_VDD"))
+    figures = freq.measure(table["time"], table["v(clk)"], vdd, WINDOW_START, tol_pct=LOCK_TOL_PCT)
+    print(f"trim: code {code}, {temp} C: {figures['f_mhz']:.6f} MHz, lock at {figures['lock_us']:.1f} us, "
+          f"{figures['locked_cycles']} locked cycles", file=sys.stderr)
+    return figures["f_mhz"]
+
+
+def spiceinit(work):
+    """ngspice reads the kit's compiled device models from a .spiceinit in its working folder."""
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    missing = [name for name in models if not (osdi / name).is_file()]
+    if missing:
+        sys.exit(f"trim: kit models missing under {osdi}: {', '.join(missing)}")
+    lines = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in models]
+    (work / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    work = pathlib.Path(environment("SIGNOFF_DIR"))
+    if "kt_rtrim" not in pathlib.Path(netlist).read_text():
+        sys.exit("trim: the configured netlist lacks kt_rtrim")
+    spiceinit(work)
+
+    # TRIM SEARCH
+    # 1/f is linear in the code, so two runs give the line and a third checks the code it predicts.
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {code: pool.submit(run, code, 27, work, header, netlist) for code in SEARCH_CODES}
+    measured = {code: job.result() for code, job in runs.items()}
+    low, high = SEARCH_CODES
+    slope = (1 / measured[high] - 1 / measured[low]) / (high - low)
+    if slope <= 0:
+        sys.exit(f"trim: 1/f does not rise with the code ({measured})")
+    predicted = low + (1 / TARGET_MHZ - 1 / measured[low]) / slope
+    best = min(63, max(0, round(predicted)))
+    # The predicted code and both neighbours run together, so the search takes one more round.
+    candidates = [code for code in (best - 1, best, best + 1) if 0 <= code <= 63 and code not in measured]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {code: pool.submit(run, code, 27, work, header, netlist) for code in candidates}
+    measured.update({code: job.result() for code, job in runs.items()})
+    best = min(measured, key=lambda code: abs(measured[code] - TARGET_MHZ))
+
+    # DRIFT AT THE BEST CODE
+    by_temp = {27: measured[best]}
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {temp: pool.submit(run, best, temp, work, header, netlist) for temp in DRIFT_TEMPS if temp != 27}
+    by_temp.update({temp: job.result() for temp, job in runs.items()})
+
+    print(f"code = {best}")
+    print(f"f_best_mhz = {measured[best]:.6f}")
+    print(f"f_err_pct = {100 * abs(measured[best] - TARGET_MHZ) / TARGET_MHZ:.4f}")
+    print(f"drift_pct = {freq.drift_pct(by_temp, 27):.4f}")
+    for temp in DRIFT_TEMPS:
+        print(f"f_{temp}c_mhz = {by_temp[temp]:.6f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Findings DR-1 to DR-12 come from that review and were folded into the plan before the first circuit. Cases R2-1 to R2-4 come from a second reading of the plan. Findings CR-1 to CR-3 come from a review of one change to the plan made while the loop was built (a capacitive preset of VCTRL and of the MP2 node for start-up, and a cascoded comparator sink). That review was given only the specification and the changed plan, worked by hand and with a few device runs, and did not simulate the loop.
+
+The "Covered by" column names the bench or run that holds each case. Figures from runs are in the section below the table, each with the run that made it. A case whose bench is not built yet is marked so, and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Mismatch samples started from the nominal lock cannot give 50 locked cycles in 60, because each sample's own lock lies about 3 % away.
+     - Blocker
+     - The mismatch deck lets each sample re-lock and measures the last 60 periods, which must all lie within 0.5 % of their mean. The extractor fails a sample with fewer than 50 locked cycles.
+     - mismatch bench (30 seeds at tt), extractor tests
+   * - DR-2
+     - Start-up at slow_cold takes 130 to 260 us with VCTRL starting at VDD and an unclamped VCO.
+     - Major
+     - VCO clamp near 3 MHz, and a capacitive preset of VCTRL and of the MP2 node (split Cc and C_B, see CR-1).
+     - startup bench at every corner, prints settle_us and vctrl_10us
+   * - DR-3
+     - A fixed window falls inside the re-lock after a supply or trim change, and a deck started from a failed operating point starts from an arbitrary state.
+     - Major
+     - Every transient starts with uic from a dead supply or stated node voltages, settles before its window, and the extractor checks lock over the whole window.
+     - supply and trim benches, per-period files (periods.csv) in each run folder
+   * - DR-4
+     - Trim steps at the binary carries exceed 0.9 % with plain bypass switches.
+     - Major
+     - Every code has one switch in series per segment, units with 11 um2 of rhigh, Rlsb 0.80 % of R0, step_pct taken from R = V_R / I_BIAS.
+     - trim_dc bench at every corner, prints the steps at the carries 3-4, 7-8, 15-16 and 31-32
+   * - DR-5
+     - The run count and CPU time of CI were not budgeted.
+     - Major
+     - The count is in the plan. The first loop runs were timed and are far over the 60 s budget (see below).
+     - timing runs below, signoff log of each CI run
+   * - DR-6
+     - sw1 loses its drive at slow_cold, so Cs ends short of the MP2 node.
+     - Major
+     - V_R near 0.4 V at slow_cold and a 0.5 um sw1. The residual is a tracking lag of the moving MP2 node, 0.08 to 0.11 %, not a settling error.
+     - f2i block bench (blk_f2i) at slow_cold, 1.1 and 1.3 V
+   * - DR-7
+     - Switch leakage at 70 C lowers f by 0.15 to 0.3 %.
+     - Major
+     - An off nMOS of the switches' total width on the MP1 node, sw2 at minimum width, LSB trim group at VSS.
+     - f2i block bench at fast_hot, clock stopped in each phase
+   * - DR-8
+     - The power budget left out the restorer and undercounted the divider.
+     - Major
+     - Ripple count with one flop on CLK, starved restorer, one supply source a block in the power deck.
+     - power bench, one figure per budget line
+   * - DR-9
+     - C_B above about 12 pF puts its pole under 3 f_u.
+     - Minor
+     - C_B 10 pF.
+     - stability bench at tt and fast_hot
+   * - DR-10
+     - Narrow mirror devices and 0.5 um rhigh raise the mismatch sigma.
+     - Minor
+     - Mirror devices 4 um wide by repeated instances, 2.2 um wide rhigh.
+     - mismatch bench
+   * - DR-11
+     - An NSEL change near a CLK edge can load a mixed code.
+     - Minor
+     - NSEL is taken as a whole only at an interval boundary (see R2-4).
+     - divider bench in Icarus, not built yet
+   * - DR-12
+     - Arithmetic slips in the plan.
+     - Minor
+     - Corrected in the plan. R(63) here is 1.07 Mohm at tt.
+     - trim_dc bench
+   * - R2-1
+     - The divider is loaded from the real CLK in no bench, so a slow CLK edge that makes the first flop miss a count, or a power deck that leaves RST_N low, passes every row.
+     - Major
+     - The loop and power decks instance the divider netlist on CLK at N = 4 with RST_N released, and loop.locked is 1 only if WAKE pulses are 16 periods apart and one period wide.
+     - loop and power benches (see the runs below for what ran)
+   * - R2-2
+     - line_pct read as the largest deviation from the 1.2 V frequency passes twice the allowed supply sensitivity.
+     - Major
+     - line_pct is 100 x (highest - lowest of the three plateau frequencies) / f(1.2 V).
+     - extractor tests with deviations of opposite sign in both orders
+   * - R2-3
+     - Rows that must hold on the extracted layout (f_untrimmed, f_trimmed, drift, line) can be closed on the schematic.
+     - Major
+     - These rows stay pending until the loop, trim and supply decks include the kt_core netlist extracted in the same CI run.
+     - signoff/pending
+   * - R2-4
+     - NSEL pins that change with skew can load a mixed code (0111 to 1000 taken as 0000 or 1111).
+     - Major
+     - The divider samples NSEL and accepts a code only when two successive samples agree, and applies it at an interval boundary.
+     - rtl/kt_divider.sv; the Icarus case that changes the pins one at a time is not built yet
+   * - CR-1
+     - With the preset, start-up at slow_cold is not shown under 105 us; the preset leaves VDD - VCTRL at 0.37 V against about 0.45 V at lock there, and the MP2 node starts above V_R.
+     - Major
+     - Three fifths of Cc to VDD rather than two thirds, as the review suggested. Still to be shown at slow_cold.
+     - startup bench at slow_cold
+   * - CR-2
+     - The supply deck, at 8 tau of settling on each plateau, is several times longer than the CI budget counts.
+     - Major
+     - None yet. The deck keeps the three plateaus that its row names. The CPU time is reported plainly.
+     - supply bench, CI wall time
+   * - CR-3
+     - A four-device nMOS stack sits in moderate inversion, and its mismatch (0.75 % over 400 seeds) exceeds the mirror budget. The review also stated that the kit's MOS models are valid only up to L = 10 um, which was not found in the model or PCell files read here.
+     - Minor
+     - Not changed yet. Sixteen 4 um by 10 um devices a side would give 0.25 %.
+     - mismatch bench
