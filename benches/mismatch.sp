@@ -26,10 +26,10 @@ RT1 T1 0 1k
 RT0 T0 0 1k
 
 .control
-save v(CLK)
-tran 20n 160u uic
+save v(clk)
+tran 20n 185u uic
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.dat v(CLK)
+wrdata mismatch.dat v(clk)
 .endc
 .end

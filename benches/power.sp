@@ -46,11 +46,11 @@ VRST PR 0 PULSE(0 {vdd} 5u 20n 20n 1 2)
 RRST PR RSTN 1k
 
 .control
-save v(CLK) v(WAKE) i(VBC) i(VCMP) i(VRING) i(VREST) i(VNOV) i(VDIV)
+save v(clk) v(wake) i(VBC) i(VCMP) i(VRING) i(VREST) i(VNOV) i(VDIV)
 tran 20n 150u uic
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat v(CLK) v(WAKE)
+wrdata power.dat v(clk) v(wake)
 * three whole WAKE intervals after lock
 meas tran wake6 when v(WAKE)=0.6 rise=6
 meas tran wake9 when v(WAKE)=0.6 rise=8

@@ -17,20 +17,20 @@ CDIV CLK 0 11f
 CWP1 PHI1 0 10f
 CWP2 PHI2 0 10f
 
-* TRIM PINS THROUGH 1 KOHM, CODE 32, STEPPED TO 40 AT 100 US
+* TRIM PINS THROUGH 1 KOHM, CODE 32, STEPPED TO 40 AT 110 US
 RT5 VDD T5 1k
 RT4 T4 0 1k
-VSTEP PS 0 PWL(0 0 100u 0 100.02u {vdd})
+VSTEP PS 0 PWL(0 0 110u 0 110.02u {vdd})
 RT3 PS T3 1k
 RT2 T2 0 1k
 RT1 T1 0 1k
 RT0 T0 0 1k
 
 .control
-save v(CLK)
-tran 20n 200u uic
+save v(clk)
+tran 20n 210u uic
 set wr_singlescale
 set wr_vecnames
-wrdata stability.dat v(CLK)
+wrdata stability.dat v(clk)
 .endc
 .end

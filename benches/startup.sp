@@ -26,11 +26,11 @@ RT1 T1 0 1k
 RT0 T0 0 1k
 
 .control
-save v(CLK) v(VCTRL)
+save v(clk) v(VCTRL)
 tran 20n 300u uic
 meas tran vctrl_10us find v(VCTRL) at=10u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(CLK)
+wrdata startup.dat v(clk)
 .endc
 .end

@@ -3,7 +3,7 @@ kuttle-tick supply: locked frequency on plateaus of 1.2, 1.1 and 1.3 V
 .include spice/kt_core.spice
 
 * DEAD SUPPLY, THEN PLATEAUS WITH 10 US RAMPS, EVERY CAPACITOR DISCHARGED AT T = 0
-VDD VDD 0 PWL(0 0 2u 1.2 160u 1.2 170u 1.1 300u 1.1 310u 1.3 440u 1.3)
+VDD VDD 0 PWL(0 0 2u 1.2 180u 1.2 190u 1.1 340u 1.1 350u 1.3 500u 1.3)
 XCORE T5 T4 T3 T2 T1 T0 PHI1 PHI2 VCTRL VDD 0 kt_core
 XVCO VCTRL CLK VDD VDD 0 kt_vco
 XNOV CLK PHI1 PHI2 VDD 0 kt_nonoverlap
@@ -26,10 +26,10 @@ RT1 T1 0 1k
 RT0 T0 0 1k
 
 .control
-save v(CLK)
-tran 20n 440u uic
+save v(clk)
+tran 20n 500u uic
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat v(CLK)
+wrdata supply.dat v(clk)
 .endc
 .end

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from kuttle_tick import freq  # noqa: E402
 
 TARGET_MHZ = 1.0
-WINDOW_START = 100e-6    # as the loop bench's post script
+WINDOW_START = 110e-6    # as the loop bench's post script
 LOCK_TOL_PCT = 1.0
 PARALLEL = 3             # ngspice runs at a time, one thread each
 SEARCH_CODES = (16, 48)

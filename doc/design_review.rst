@@ -109,3 +109,72 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
      - Minor
      - Not changed yet. Sixteen 4 um by 10 um devices a side would give 0.25 %.
      - mismatch bench
+
+Runs
+----
+
+Each figure below names the run that made it. Runs marked "direct" were plain ngspice runs of the committed deck with the kit's corner libraries, the corner's supply and temperature, and the sign-off options, outside signoff.
+
+DR-4, trim steps (trim_dc deck, direct, 23 December)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_pct
+     - 3 to 4
+     - 7 to 8
+     - 15 to 16
+     - 31 to 32
+     - R(32), kohm
+   * - tt
+     - 0.800
+     - 0.780
+     - 0.754
+     - 0.707
+     - 0.628
+     - 892.4
+   * - slow_cold (ss, wcs, 1.1 V, 0 C)
+     - 0.800
+     - 0.780
+     - 0.755
+     - 0.710
+     - 0.633
+     - 1078.6
+   * - fast_hot (ff, bcs, 1.3 V, 70 C)
+     - 0.804
+     - 0.777
+     - 0.743
+     - 0.679
+     - 0.566
+     - 717.3
+   * - ss, bcs, 1.1 V, 70 C
+     - 0.799
+     - 0.779
+     - 0.754
+     - 0.708
+     - 0.630
+     - 717.9
+
+The largest step is always the one from code 0 to 1, because R grows linearly with the code. The 30-seed trim_dc run is not built yet.
+
+DR-6, V(Cs) against the MP2 node at the end of PHI1 (blk_f2i deck, direct, clocked at 0.79 MHz through 2 kohm)
+
+- slow_cold, 1.1 V: Cs ends 0.107 % short of the MP2 node (0.3946 V).
+- slow_cold, 1.3 V: 0.084 % short (0.5389 V).
+- tt: 0.079 % short (0.5130 V).
+
+The shortfall is the lag of Cs behind the MP2 node, which is still recovering from the charge sharing while PHI1 is high (about 13 ns of Ron·Cs at slow_cold). It exceeds the plan's 0.02 %. Its change over the supply range, 0.023 %, is what enters the line row.
+
+DR-7, switch leakage with the clock stopped (blk_f2i deck, direct, fast_hot, 70 C)
+
+- PHI1 held high: 0.263 nA drawn from the MP2 node (sw2 off).
+- PHI2 held high: 0.444 nA (sw1 off).
+- The dummy on the MP1 node draws 0.261 nA, against a mean of 0.353 nA from the switches. The residual, 0.09 nA, is 0.012 % of I_BIAS there.
+
+The same deck at slow_cold returned 15.7 and 10.5 nA, which no leakage path at 0 C can carry. Those two operating points were not trusted, and the cause was not found.
+
+DR-5, CPU time
+
+- A 160 us loop run at tt (second-order gear, reltol 1e-4, 1e12 ohm shunt) took 235 s of one core in a scratch copy of the loop, 147 s per 100 us against the budget of 60 s. The budget is over by a factor of 2.5.
+- The resistor array costs most of it (see the design failures), and the divider netlist, where it runs, is slower again.

@@ -4,7 +4,7 @@
 * BIAS
 XMREF VBN VSS VDD VDD sg13_lv_pmos w=0.15u l=350u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ about 17 nA, strong inversion at Vsg = VDD tracks the corners
 XMBN VBN VBN VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ one finger of the delay sinks
-XCDEC VBN VSS cap_cmim w=16u l=16u   $ about 0.4 pF, holds VBN while the sinks switch; a MOS capacitor here stalled the transient
+XCDEC VBN VSS cap_cmim w=8u l=8u   $ about 0.1 pF, holds VBN while the sinks switch and settles in a few us; a MOS capacitor here stalled the transient
 
 * PHASE GATES
 XMI0P CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -4,7 +4,7 @@
 * CONTROL STAGE
 XR1 VDD NS1 VDD rhigh w=0.5u l=29.83u b=9   $ 0.9 Mohm, about 20 mV at lock, sets the gain near 10 MHz/V
 XM1 ND VCTRL NS1 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ moderate inversion at lock, so lock falls near 0.68 V
-XMC1 NC1 VSS ND VDD sg13_lv_pmos w=0.15u l=38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ clamp, 76 um in two pieces limits the branch to about 3 MHz worth
+XMC1 NC1 VSS ND VDD sg13_lv_pmos w=0.15u l=38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ clamp, strong inversion at Vsg near VDD holds the top frequency near 2.7 MHz at every corner
 XMC2 VBN VSS NC1 VDD sg13_lv_pmos w=0.15u l=38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * BIAS MIRRORS
@@ -27,15 +27,15 @@ XMR1PS R1P VBP VDDO VDDO sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMR1P R1 A6 R1P VDDO sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, the ring node sees little load
 XMR1N R1 A6 R1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR1NS R1N VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR2PS R2P VBP VDDO VDDO sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ short, roughly 15 ring units, not matched
+XMR2PS R2P VBP VDDO VDDO sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ short, several ring units; twice this width kicks VBP hard enough to stall the transient
 XMR2P R2 R1 R2P VDDO sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR2N R2 R1 R2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMR2NS R2N VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR2NS R2N VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR3P R3 R2 VDDO VDDO sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ slightly long, caps the current while R2 is mid-rail
 XMR3N R3 R2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * OUTPUT
-XMOP CLK R3 VDDO VDDO sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ under 2 ns into 30 fF at ss, 1.1 V
+XMOP CLK R3 VDDO VDDO sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ about 1 ns edges on the CLK load, 2.5 ns at ss and 1.1 V
 XMON CLK R3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends kt_vco
 

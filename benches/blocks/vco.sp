@@ -13,8 +13,9 @@ VL VL 0 PWL(0 0 10u {vdd})
 * Levels are taken from VDD, like the control device, and the lock sits between VDD - 0.4 V and VDD - 0.6 V
 * at every corner. The frequency only rises from one plateau to the next, so a count that runs late finds
 * its edge on a later plateau and never fails; its figure is then left out. Each plateau settles for
-* 1.7 us (RC is 0.2 us, the clamp node about 1 us at the slow corner) and is then timed over one
-* period, which keeps the run short; the ring has no noise, so one settled period is exact.
+* 1.7 us (RC is 0.2 us, the clamp node about 1 us at the slow corner), the two small steps at the top
+* for less, and is then timed over one period. The ring has no noise, so one settled period is enough
+* and keeps the run short.
 VC VCS 0 PWL(0 {vdd-0.4} 20u {vdd-0.4} 20.1u {vdd-0.45} 27u {vdd-0.45} 27.1u {vdd-0.5}
 + 31.8u {vdd-0.5} 31.9u {vdd-0.55} 36.6u {vdd-0.55} 36.7u {vdd-0.6} 40.3u {vdd-0.6}
 + 40.4u 0.15 42.5u 0.15 42.6u 0 44.6u 0)
@@ -25,7 +26,8 @@ CC VCTRL 0 2p
 XVCO VCTRL CLK VDD VDDO 0 kt_vco
 
 * CLOCK LOAD: NON-OVERLAP WITH ITS SWITCHES, TWO DIVIDER CLOCK PINS, WIRE
-* The flip-flops hold a fixed D, which loads CLK the same and keeps the run short.
+* The flip-flops are held in reset. Their clock pins load CLK as in the divider, and no stacked
+* node inside them floats, which otherwise stalls the transient now and then.
 XNOV CLK PHI1 PHI2 VL 0 kt_nonoverlap
 XSW1 NSW PHI1 CS 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSW2 CS PHI2 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -33,13 +35,13 @@ VSW NSW 0 0.45
 CCS CS 0 20f
 CWP1 PHI1 0 10f
 CWP2 PHI2 0 10f
-XFF1 Q1 QN1 CLK VL VL VL 0 sg13g2_dfrbp_1
-XFF2 Q2 QN2 CLK 0 VL VL 0 sg13g2_dfrbp_1
+XFF1 Q1 QN1 CLK VL 0 VL 0 sg13g2_dfrbp_1
+XFF2 Q2 QN2 CLK 0 0 VL 0 sg13g2_dfrbp_1
 CWCK CLK 0 20f
 
 .control
 save v(CLK) v(VDD) i(VDD) i(VDDO)
-tran 10n 44.6u uic
+tran 8n 44.6u uic
 
 meas tran vsup find v(VDD) at=44.5u
 let vmid = 0.5 * vsup
