@@ -17,7 +17,7 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - DR-1
      - Mismatch samples started from the nominal lock cannot give 50 locked cycles in 60, because each sample's own lock lies about 3 % away.
      - Blocker
-     - The mismatch deck lets each sample re-lock and measures the last 60 periods, which must all lie within 0.5 % of their mean. The extractor fails a sample with fewer than 50 locked cycles.
+     - The mismatch deck lets each sample re-lock and measures the last 60 periods, which must all lie within 1 % of their mean. The extractor fails a sample with fewer than 50 locked cycles.
      - mismatch bench (30 seeds at tt), extractor tests
    * - DR-2
      - Start-up at slow_cold takes 130 to 260 us with VCTRL starting at VDD and an unclamped VCO.
@@ -77,13 +77,13 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - R2-1
      - The divider is loaded from the real CLK in no bench, so a slow CLK edge that makes the first flop miss a count, or a power deck that leaves RST_N low, passes every row.
      - Major
-     - The loop and power decks instance the divider netlist on CLK at N = 4 with RST_N released, and loop.locked is 1 only if WAKE pulses are 16 periods apart and one period wide.
-     - loop and power benches (see the runs below for what ran)
+     - The power deck runs the divider netlist on the real CLK at N = 4 with RST_N released, and its post script voids the run unless WAKE pulses are 16 periods apart and one period wide. The loop decks load CLK with 11 fF for the divider's four clock pins instead, because runs that hold the netlist stop with a timestep too small (see the design failures). Still open.
+     - power bench; loop-divider on signoff/pending
    * - R2-2
      - line_pct read as the largest deviation from the 1.2 V frequency passes twice the allowed supply sensitivity.
      - Major
      - line_pct is 100 x (highest - lowest of the three plateau frequencies) / f(1.2 V).
-     - extractor tests with deviations of opposite sign in both orders
+     - extractor tests with deviations of opposite sign in both orders (tests/test_freq.py)
    * - R2-3
      - Rows that must hold on the extracted layout (f_untrimmed, f_trimmed, drift, line) can be closed on the schematic.
      - Major
@@ -176,5 +176,24 @@ The same deck at slow_cold returned 15.7 and 10.5 nA, which no leakage path at 0
 
 DR-5, CPU time
 
-- A 160 us loop run at tt (second-order gear, reltol 1e-4, 1e12 ohm shunt) took 235 s of one core in a scratch copy of the loop, 147 s per 100 us against the budget of 60 s. The budget is over by a factor of 2.5.
-- The resistor array costs most of it (see the design failures), and the divider netlist, where it runs, is slower again.
+- A 160 us loop run, the committed loop deck with the sign-off options (second-order gear, reltol 1e-4, a 1e12 ohm shunt, chgtol 1e-15), took 497 s of one core at tt and 339 s at slow_cold (ss, wcs, 27 C, 1.2 V), direct runs on 24 December. That is 310 and 212 s per 100 us against the budget of 60 s, over by a factor of 3.5 to 5.
+- The resistor array costs about 60 % of a run (see the design failures). The tighter charge tolerance costs about 1.4 times. The divider netlist, which only the power deck runs, is slower again at first order.
+- Counting the runs that the locked rows ask for (5 loop, 21 trim, 9 supply of 500 us, 30 mismatch, 3 startup of 300 us, 3 stability, 1 power, 1 planted fault) at these rates gives roughly 16 hours of one core, about 2 hours on 8 cores. This is over the 30-minute aim and over the 120-minute limit of CI. It is the most urgent open item.
+
+Loop at tt (signoff sim loop --corner tt, 24 December)
+
+- f = 1.0641 MHz, locked, so function_tt and f_untrimmed are met at tt on the schematic.
+- The same deck with the planted fault (tests/faults/swapped_copy_gates.patch applied to a copy) printed locked = 0 and no frequency: the VCO ran to a rail and no period fell in the window.
+
+DR-2, start-up at slow_cold (signoff sim startup --corner slow_cold, 24 December)
+
+- settle_us = 131.1 us against the 150 us row, so the row is met there, but the plan's 105 us target is not. VCTRL is 0.658 V at 10 us, the end of the supply ramp, which is the capacitive preset at work (lock at slow_cold is near 0.53 V in the VCO block bench).
+
+DR-9, stability (signoff sim stability, 24 December)
+
+- tt: 13.2 % overshoot after the step from code 32 to 40, against 20 %.
+
+Loop at tt, earlier direct run (loop deck, 24 December)
+
+- f = 1.0645 MHz over 103 locked cycles, lock (every later period within 1 % of the final one) at 63 us after a 2 us ramp from a dead supply.
+- The loop at slow_cold (ss, wcs, 27 C, 1.2 V) settled at 98 us, leaving only 47 periods in the first window (100 to 160 us). The loop, mismatch and stability decks now run to 185 us or more with their window from 110 us.

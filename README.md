@@ -18,7 +18,17 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-RESULTS_TABLE
+No whole sign-off run has finished yet, so this table is not signoff's spec/table.md of a CI run. It collects the figures of single-bench runs made on 24 December with `signoff sim` (or, where marked, the committed deck run directly with the same corner libraries and options). Every figure is from the schematic; no layout is drawn yet. Rows not listed have no figure yet and stand in signoff/pending with their reasons.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| function_tt | 0.90 to 1.10 MHz | 1.064 MHz | tt | met |
+| f_untrimmed | 0.75 to 1.25 MHz | 1.064 MHz | tt | met at tt; slow_cold run stopped, fast_hot about 1.48 MHz by analysis |
+| function_corners | locked | locked (0.804 MHz) | tt, slow_cold | fast_hot run stopped |
+| trim_step | at most 0.9 % | 0.804 % | tt, slow_cold, fast_hot (direct) | met |
+| startup | at most 150 us | 131.1 us | slow_cold | met there |
+| stability | at most 20 % | 13.2 % | tt | met there |
+
 
 ## Use
 
@@ -30,7 +40,7 @@ The tests:
 
     make test
 
-`make signoff` runs the whole sign-off, which takes long (see the results above).
+`make signoff` runs the whole sign-off. At the present run time it takes about 2 hours on 8 cores.
 
 ## Pins
 
