@@ -192,6 +192,7 @@ DR-2, start-up at slow_cold (signoff sim startup --corner slow_cold, 24 December
 DR-9, stability (signoff sim stability, 24 December)
 
 - tt: 13.2 % overshoot after the step from code 32 to 40, against 20 %.
+- fast_hot: 7.9 %.
 
 Loop at tt, earlier direct run (loop deck, 24 December)
 

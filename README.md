@@ -24,10 +24,10 @@ No whole sign-off run has finished yet, so this table is not signoff's spec/tabl
 |---|---|---|---|---|
 | function_tt | 0.90 to 1.10 MHz | 1.064 MHz | tt | met |
 | f_untrimmed | 0.75 to 1.25 MHz | 1.064 MHz | tt | met at tt; slow_cold run stopped, fast_hot about 1.48 MHz by analysis |
-| function_corners | locked | locked (0.804 MHz) | tt, slow_cold | fast_hot run stopped |
+| function_corners | locked | locked (0.804 MHz at slow_cold) | tt, slow_cold | the fast_hot run stopped at 124 us |
 | trim_step | at most 0.9 % | 0.804 % | tt, slow_cold, fast_hot (direct) | met |
 | startup | at most 150 us | 131.1 us | slow_cold | met there |
-| stability | at most 20 % | 13.2 % | tt | met there |
+| stability | at most 20 % | 13.2 %, 7.9 % | tt, fast_hot | met there |
 
 
 ## Use
