@@ -189,6 +189,11 @@ DR-2, start-up at slow_cold (signoff sim startup --corner slow_cold, 24 December
 
 - settle_us = 131.1 us against the 150 us row, so the row is met there, but the plan's 105 us target is not. VCTRL is 0.658 V at 10 us, the end of the supply ramp, which is the capacitive preset at work (lock at slow_cold is near 0.53 V in the VCO block bench).
 
+DR-3, supply plateaus (signoff sim supply --corner slow_cold, 24 December)
+
+- At 70 C the loop gave 0.8119, 0.8116 and 0.8118 MHz on the 1.2, 1.1 and 1.3 V plateaus, each over a 75 us window after 75 us or more of settling, so line_pct = 0.032 %.
+- The runs at 0 C and 27 C stopped with "timestep too small" at the MP1 node (355 us and 94 us), so the per-period record after each plateau change at slow_cold and 0 C that the review asked for was not obtained.
+
 DR-9, stability (signoff sim stability, 24 December)
 
 - tt: 13.2 % overshoot after the step from code 32 to 40, against 20 %.

@@ -27,6 +27,7 @@ No whole sign-off run has finished yet, so this table is not signoff's spec/tabl
 | function_corners | locked | locked (0.804 MHz at slow_cold) | tt, slow_cold | the fast_hot run stopped at 124 us |
 | trim_step | at most 0.9 % | 0.804 % | tt, slow_cold, fast_hot (direct) | met |
 | startup | at most 150 us | 131.1 us | slow_cold | met there |
+| line | under 0.4 % | 0.032 % | slow_cold, 70 C | met there; other supply runs stopped |
 | stability | at most 20 % | 13.2 %, 7.9 % | tt, fast_hot | met there |
 
 
