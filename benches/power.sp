@@ -51,16 +51,16 @@ tran 20n 150u uic
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(clk) v(wake)
-* three whole WAKE intervals after lock
+* two whole WAKE intervals after lock
 meas tran wake6 when v(WAKE)=0.6 rise=6
-meas tran wake9 when v(WAKE)=0.6 rise=8
+meas tran wake8 when v(WAKE)=0.6 rise=8
 meas tran vs find v(VBC) at=$&wake6
-meas tran ibc avg i(VBC) from=$&wake6 to=$&wake9
-meas tran icmp avg i(VCMP) from=$&wake6 to=$&wake9
-meas tran iring avg i(VRING) from=$&wake6 to=$&wake9
-meas tran irest avg i(VREST) from=$&wake6 to=$&wake9
-meas tran inov avg i(VNOV) from=$&wake6 to=$&wake9
-meas tran idiv avg i(VDIV) from=$&wake6 to=$&wake9
+meas tran ibc avg i(VBC) from=$&wake6 to=$&wake8
+meas tran icmp avg i(VCMP) from=$&wake6 to=$&wake8
+meas tran iring avg i(VRING) from=$&wake6 to=$&wake8
+meas tran irest avg i(VREST) from=$&wake6 to=$&wake8
+meas tran inov avg i(VNOV) from=$&wake6 to=$&wake8
+meas tran idiv avg i(VDIV) from=$&wake6 to=$&wake8
 let p_bias_converter_uw = -1e6 * vs * ibc
 let p_comparator_uw = -1e6 * vs * icmp
 let p_ring_uw = -1e6 * vs * iring

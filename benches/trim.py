@@ -5,8 +5,10 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import shlex
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -14,12 +16,11 @@ sys.path.insert(0, str(ROOT))
 from kuttle_tick import freq  # noqa: E402
 
 TARGET_MHZ = 1.0
-WINDOW_START = 110e-6    # as the loop bench's post script
-LOCK_TOL_PCT = 1.0
 PARALLEL = 3             # ngspice runs at a time, one thread each
 SEARCH_CODES = (16, 48)
 DRIFT_TEMPS = (0, 27, 50, 70)
 LOOP_DECK = ROOT / "benches" / "loop.sp"
+CONFIG = ROOT / "signoff" / "kuttle_tick.toml"
 
 
 def environment(name):
@@ -39,6 +40,17 @@ def loop_body():
         sys.exit("trim: the loop deck has no transient")
     body = text[start:stop].replace(".include spice/", f".include {ROOT / 'spice'}/")
     return body, tran.group(0)
+
+
+def loop_window():
+    """Window start and lock tolerance, taken from the loop bench's own post script."""
+    benches = tomllib.loads(CONFIG.read_text()).get("bench", [])
+    post = next((bench.get("post", "") for bench in benches if bench.get("name") == "loop"), "")
+    words = shlex.split(post)
+    try:
+        return float(words[words.index("--start") + 1]), float(words[words.index("--tol-pct") + 1])
+    except (ValueError, IndexError):
+        sys.exit(f"trim: no --start and --tol-pct in the loop bench's post script in {CONFIG}")
 
 
 def with_code(body, code):
@@ -81,7 +93,8 @@ def run(code, temp, work, header, netlist):
         sys.exit(f"trim: ngspice failed for code {code} at {temp} C, see {log}")
     table = freq.load(data)
     vdd = float(environment("SIGNOFF_VDD"))
-    figures = freq.measure(table["time"], table["v(clk)"], vdd, WINDOW_START, tol_pct=LOCK_TOL_PCT)
+    start, tol_pct = loop_window()
+    figures = freq.measure(table["time"], table["v(clk)"], vdd, start, tol_pct=tol_pct)
     print(f"trim: code {code}, {temp} C: {figures['f_mhz']:.6f} MHz, lock at {figures['lock_us']:.1f} us, "
           f"{figures['locked_cycles']} locked cycles", file=sys.stderr)
     return figures["f_mhz"]
