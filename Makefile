@@ -2,8 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop signoff pending clean \
-        sweep-trim-dc-seeds sweep-crossings
+.PHONY: all rtrim check-generated test loop power signoff pending clean
 
 all: rtrim divider
 
@@ -27,6 +26,12 @@ test: check-generated
 # LOOP AT TYPICAL
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# POWER AT TYPICAL, TO THE END
+# The power deck needs over an hour of one core, longer than sign-off gives it.
+power: all
+	$(PYTHON) benches/direct.py benches/power.sp build/power
+	$(PYTHON) -m kuttle_tick.freq build/power/power.dat --vdd 1.2 --lock-flag --start 96e-6 --min-cycles 50 --tol-pct 1.0 --wake 'v(wake)' --wake-interval 16
 
 # SIGN-OFF
 signoff: all

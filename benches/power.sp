@@ -3,8 +3,10 @@ kuttle-tick power: whole circuit with the divider, one supply source a block
 .include build/divider/kt_divider.spice
 
 * The divider netlist stops second-order gear with a timestep too small at random CLK edges,
-* so this deck runs first order.
-.option maxord=1
+* so this deck runs first order. A truncation tolerance of 30 (trtol, default 7) takes 2.2 times
+* fewer CPU seconds at first order (10 us runs at tt, 24 December); the figures are averages of
+* supply current over whole WAKE intervals, which do not hang on the edge timing.
+.option maxord=1 trtol=30
 
 * ONE SUPPLY A BLOCK, 2 US RAMPS FROM A DEAD SUPPLY, EVERY CAPACITOR DISCHARGED
 VBC VBC 0 PWL(0 0 2u {vdd})

@@ -17,10 +17,11 @@ CDIV CLK 0 11f
 CWP1 PHI1 0 10f
 CWP2 PHI2 0 10f
 
-* TRIM PINS THROUGH 1 KOHM, CODE 32, STEPPED TO 40 AT 110 US
+* TRIM PINS THROUGH 1 KOHM, CODE 32, STEPPED TO 40 AT 170 US
+* At slow_cold the loop is still settling at 110 us (signoff sim, 24 December), so the step waits until 170 us.
 RT5 VDD T5 1k
 RT4 T4 0 1k
-VSTEP PS 0 PWL(0 0 110u 0 110.02u {vdd})
+VSTEP PS 0 PWL(0 0 170u 0 170.02u {vdd})
 RT3 PS T3 1k
 RT2 T2 0 1k
 RT1 T1 0 1k
@@ -28,7 +29,7 @@ RT0 T0 0 1k
 
 .control
 save v(clk)
-tran 20n 210u uic
+tran 20n 270u uic
 set wr_singlescale
 set wr_vecnames
 wrdata stability.dat v(clk)

@@ -176,9 +176,9 @@ The same deck at slow_cold returned 15.7 and 10.5 nA, which no leakage path at 0
 
 DR-5, CPU time
 
-- A 160 us loop run, the committed loop deck with the sign-off options (second-order gear, reltol 1e-4, a 1e12 ohm shunt, chgtol 1e-15), took 497 s of one core at tt and 339 s at slow_cold (ss, wcs, 27 C, 1.2 V), direct runs on 24 December. That is 310 and 212 s per 100 us against the budget of 60 s, over by a factor of 3.5 to 5.
-- The resistor array costs about 60 % of a run (see the design failures). The tighter charge tolerance costs about 1.4 times. The divider netlist, which only the power deck runs, is slower again at first order.
-- Counting the runs that the locked rows ask for (5 loop, 21 trim, 9 supply of 500 us, 30 mismatch, 3 startup of 300 us, 3 stability, 1 power, 1 planted fault) at these rates gives roughly 16 hours of one core, about 2 hours on 8 cores. This is over the 30-minute aim and over the 120-minute limit of CI. It is the most urgent open item.
+- 185 us loop runs, the committed loop deck with the sign-off options (second-order gear, reltol 1e-4, a 1e12 ohm shunt, chgtol 1e-15), after the new non-overlap generator and the merged array (direct runs, 24 December): 302 s of one core at tt, 209 s at slow_cold process at 27 C and 1.2 V, 196 s at slow_cold, 432 s at fast_hot process at 27 C and 1.2 V, and 426 s at fast_hot. That is 106 to 233 s per 100 us against the budget of 60 s, still over by a factor of 1.8 to 3.9. Before these changes the same deck took 497 s at tt.
+- The power deck with the divider at first order runs at about 28 s per us (see the design failures), and sign-off gives it 20 minutes, so its row has no figure in CI.
+- The wall time of the whole CI run is in the section on the CI run below.
 
 Loop at tt (signoff sim loop --corner tt, 24 December)
 

@@ -1,10 +1,8 @@
 * Two non-overlapping phases from CLK, PHI1 while CLK is high
+* Each phase's NOR waits for the other phase, delayed by four long-channel inverters, to fall,
+* so the gap holds whatever the CLK edge. A starved ramp with a threshold detector gave a
+* 14 ns gap on less power, but stopped transient runs at its switching point.
 .subckt kt_nonoverlap CLK PHI1 PHI2 VDD VSS
-
-* BIAS
-XMREF VBN VSS VDD VDD sg13_lv_pmos w=0.15u l=350u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ about 17 nA, strong inversion at Vsg = VDD tracks the corners
-XMBN VBN VBN VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ one finger of the delay sinks
-XCDEC VBN VSS cap_cmim w=8u l=8u   $ about 0.1 pF, holds VBN while the sinks switch and settles in a few us; a MOS capacitor here stalled the transient
 
 * PHASE GATES
 XMI0P CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -19,26 +17,18 @@ XMG2NA PHI2 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps
 XMG2NB PHI2 E1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DELAYS
-XD1 PHI1 E1 VBN VDD VSS kt_nonoverlap_delay
-XD2 PHI2 E2 VBN VDD VSS kt_nonoverlap_delay
+XD1 PHI1 E1 VDD VSS kt_nonoverlap_delay
+XD2 PHI2 E2 VDD VSS kt_nonoverlap_delay
 .ends kt_nonoverlap
 
-* E follows PHI, its fall delayed by the gap
-.subckt kt_nonoverlap_delay PHI E VBN VDD VSS
-XMIP PB PHI VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMIN PB PHI VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* RAMP
-XMXP X PB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ resets X high while PHI is high
-XMXS X VBN S VSS sg13_lv_nmos w=1.05u l=4u ng=7 as=0.222p ad=0.222p ps=4.16u pd=4.16u   $ seven fingers of the XMBN unit set the ramp
-XMXN S PB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ below the sink, so X takes no charge from S
-
-* DETECTORS
-* The always-on long pMOS above each detector limits its crowbar current while the input ramps.
-XMALP AU VSS VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ about 0.5 uA
-XMAP Y X AU VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMAN Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ the strong side, trips near the nMOS threshold
-XMBLP BU VSS VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBP E Y BU VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMBN E Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* E follows PHI about 4 ns later (3.8 ns at fast_hot, 4.8 ns at slow_cold)
+.subckt kt_nonoverlap_delay PHI E VDD VSS
+XMP1 D1 PHI VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ L = 2 um: delay grows as L squared, gate load only as L
+XMN1 D1 PHI VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP2 D2 D1 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN2 D2 D1 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP3 D3 D2 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN3 D3 D2 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP4 E D3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ short, squares the edge into the NOR
+XMN4 E D3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends kt_nonoverlap_delay

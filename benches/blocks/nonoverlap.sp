@@ -25,7 +25,7 @@ let vlo = 0.1 * vsup
 let vmid = 0.5 * vsup
 save v(PHI1) v(PHI2) i(VDD)
 
-* The bias starts from 0 V with the rest, so the first 14 us are left out.
+* The supply and CLK start with the rest at 0 V; the first 14 us are left out.
 tran 2n 21.2u uic
 
 meas tran f1 when v(PHI1)=$&vlo fall=1 from=15.5u

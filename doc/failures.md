@@ -10,9 +10,19 @@ Fix: a cascoded sink. Both sides are four W = 4 um, L = 40 um devices in series 
 
 ## The resistor array dominates the run time
 
-kt_rtrim builds R0 from 125 unit composites, 376 rsil and rhigh devices in all. A loop run at tt spent about 85 of its 137 CPU seconds for 100 us in the array, measured by replacing the array with one ideal resistor in a scratch copy of the deck (51 s).
+kt_rtrim built R0 from 125 unit composites, 376 rsil and rhigh devices in all, each with two internal contact nodes. A 20 us loop run at tt took 15.7 s of CPU, and 5.2 s with the array replaced by one ideal resistor in a scratch copy of the deck; about two thirds of the matrix load time was the array.
 
-We tried R0 as five long composites of 25 units, and then as 25 composites of five units, each stretched to the resistance of its units at typ. trim_dc gave the same R(0), R(32) and R(63) within 0.01 %, but loop runs with either stopped with "timestep too small" at the MP1 node (NR) after 100 to 220 us, and the run with single units did not. R0 is back to single units, and the run time stays as it is (see the run times in the design review).
+A first try at longer pieces (R0 as five composites of 25 units) stopped loop runs with "timestep too small" at the MP1 node, and was reverted. That stop was later traced to the non-overlap generator (next entry), not to the array. With the new generator, R0 is five pieces of 25 units, each an rsil serpentine of 25 legs (the kit's bend parameter b) and one straight rhigh bar, lengthened by the contact heads that the merged units no longer have, so that a piece of n units has the resistance of n separate units at typical. Each trim segment is one such piece. trim_dc then gave step_pct 0.800, 0.797 and 0.807 % at tt, slow_cold and fast_hot (signoff sim, 24 December), against 0.800, 0.800 and 0.804 % before.
+
+## The non-overlap generator stopped transient runs
+
+The loop, supply and mismatch runs stopped with "timestep too small" at fixed times for each deck and corner (for example 9.19 us in the loop deck at fast_hot process, 27 C and 1.2 V, and 94 us at slow_cold process, 27 C and 1.2 V). ngspice names the first unconverged node it checks, so the MP1 node it reported was not the cause. Saving every node of the 9.19 us run showed the stop at the same point of the cycle each time: PHI1 had fallen and the ramp of the first delay cell was crossing its detector's threshold, with the ramp node pushed 0.17 V above VDD. The first generator made its 14 ns gap with a current-starved ramp and a threshold detector behind a 0.5 uA current-limiting pMOS.
+
+The generator alone, clocked at 1 MHz for 300 us at fast_hot process, 27 C and 1.2 V, stopped at 146 us (reltol 1e-4), 254 us (reltol 1e-4 with 0.5 fF on every inner node) and 152 us (reltol 1e-3). The VCO alone ran the same 300 us at both tolerances.
+
+Fix: each phase's NOR now waits for the other phase through four inverters (three of L = 2 um), a 3.8 to 4.8 ns gap over the corners (blk_nonoverlap, direct runs at tt, ss and ff). The new generator alone ran the 300 us at reltol 1e-4 and 1e-3 at that corner, and at slow_cold. Loop runs of 185 us with it and the merged array ran to the end at tt, at slow_cold and fast_hot process at 27 C and 1.2 V, and at slow_cold and fast_hot (direct runs, 24 December), where all five had stopped before. It draws 0.112 uW at tt against 0.084 uW before, over the 0.1 uW budget line.
+
+At reltol 1e-3 the same five loop runs still stop, between 13 and 44 us, now in the VCO ring, so the sign-off options keep reltol 1e-4.
 
 ## Start-up from a dead supply took 164 us at typical
 
@@ -26,6 +36,26 @@ With ngspice's second-order gear, runs that contain the synthesised divider stop
 
 Fix for now: the loop, trim, supply, mismatch, startup and stability decks load CLK with 11 fF for the divider's four clock pins (2.77 fF each in the kit's typical Liberty), and only the power deck runs the netlist, at first order. The divider on the real CLK at every corner stays open on the pending list.
 
-## The non-overlap generator and the loop stopped at the MP1 node
+## Loop runs stopped at PHI1, PHI2 or the MP1 node (first configuration)
 
-Runs of the whole loop with the first configuration (second-order gear, no shunt) stopped with "timestep too small" at PHI1, PHI2 or the MP1 node within the first 20 us. A shunt of 1e12 ohm on every node (rshunt, 1.2 pA at 1.2 V, well under the 3 pA to 0.4 nA of switch leakage that the converter is designed around) let one scratch loop run reach 160 us at tt, but the first CI run still stopped at the MP1 node in every loop and supply run (tt at 12.8 us, slow_cold at 33 us). Removing the leakage dummy, a 1 pF linear capacitor on the MP1 node, and trtol = 3 each moved the stop later and none removed it. A charge tolerance of 1e-15 C (chgtol, ten times below the default) ran the slow_cold loop to 160 us at 1.4 times the CPU time, and is now set for every run. The cause inside the models was not found.
+Runs of the whole loop with the first configuration (second-order gear, no shunt) stopped with "timestep too small" at PHI1, PHI2 or the MP1 node within the first 20 us. A shunt of 1e12 ohm on every node (rshunt, 1.2 pA at 1.2 V, well under the 3 pA to 0.4 nA of switch leakage that the converter is designed around) let one scratch loop run reach 160 us at tt, but the first CI run still stopped at the MP1 node in every loop and supply run (tt at 12.8 us, slow_cold at 33 us). Removing the leakage dummy, a 1 pF linear capacitor on the MP1 node, and trtol = 3 each moved the stop later and none removed it. A charge tolerance of 1e-15 C (chgtol, ten times below the default) ran the slow_cold loop to 160 us at 1.4 times the CPU time, and is now set for every run. The cause was later found in the non-overlap generator (see "The non-overlap generator stopped transient runs"). rshunt and chgtol are kept.
+
+## The VCO restorer and one mismatch sample still stop the run
+
+With the new non-overlap generator, three runs of the sign-off set still stopped with "timestep too small" (sign-off run and single-bench runs of 24 December): mismatch sample 14 at 30.5 us, the trim search at fast_hot for code 63 at 50 C at 19.7 us, and every loop run at reltol 1e-3 within 13 to 44 us. Saving every node of sample 14 (its own deck and seed, run directly) placed the stop in the VCO's restorer: R1, driven by the slow ring node, was crossing the threshold of the R2 stage, whose supply comes through its current-limiting devices. It is the same pattern as the first non-overlap generator, a slow edge into an inverter starved from both rails.
+
+Not fixed yet. The next attempt is a restorer whose first stage limits the edge by its own length instead of by series current sources, checked first with the VCO alone, clocked for 300 us at fast_hot process, 27 C and 1.2 V at reltol 1e-3. The mismatch and drift rows stay pending meanwhile, since a void sample or a stopped trim run voids the row.
+
+## The power deck does not fit in a CI run
+
+With the divider netlist at first order, the power deck runs at about 62 s of one core per us at tt (10 us run, default trtol) and 28 s per us with trtol 30, so its 150 us need over an hour even then. The decks started from stated lock voltages were tried to shorten it: with the supplies on at t = 0 the initial time point failed at the array, with a 50 ns supply ramp the split Cc and C_B carried VCTRL far from lock (the loop went down to 0.18 MHz), and with an operating point every stepping method failed and the transient start took over 17 minutes for 3 us.
+
+For now sign-off gives the deck 20 minutes and the power row stands pending; `make power` runs it to the end. A shorter path is to make the divider cheaper to simulate at second order, which needs the cause of its stops, not found yet.
+
+## Supply windows fell inside the lock at slow_cold and 70 C
+
+In the sign-off run of 24 December the supply deck at slow_cold and 70 C was void: its 1.2 V window started at 105 us, but the loop there locks from the dead supply near 130 us, and settles to 0.1 % only about 110 us after each plateau change. The plateaus are now 220, 200 and 200 us long, with each window 115 us after its ramp (145 to 220, 345 to 420 and 545 to 620 us).
+
+## Untrimmed and trimmed frequency at fast_hot
+
+Attempt 1 (sign-off run and trim search of 24 December, schematic): f_untrimmed is 1.468 MHz at fast_hot process, 27 C and 1.2 V, against 0.75 to 1.25 MHz, and the trim search there reaches only 1.227 MHz at code 63, a 22.7 % error against 0.6 %. Both passives sit at their bcs corner at once, so R(32)·Cs is about 0.68 us against 0.94 us at tt; a 6-bit trim of 0.8 % steps covers about 50 %. At tt the search gives 0.037 % (code 42) and at slow_cold 0.23 % (code 1).
