@@ -102,7 +102,7 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - CR-2
      - The supply deck, at 8 tau of settling on each plateau, is several times longer than the CI budget counts.
      - Major
-     - None yet. The deck keeps the three plateaus that its row names. The CPU time is reported plainly.
+     - Not shortened. The deck keeps the three plateaus that its row names, now 620 us in all, since the loop at slow_cold and 70 C needs about 130 us to lock and 110 us to settle after a plateau change (DR-3 below). The CPU time is reported plainly.
      - supply bench, CI wall time
    * - CR-3
      - A four-device nMOS stack sits in moderate inversion, and its mismatch (0.75 % over 400 seeds) exceeds the mirror budget. The review also stated that the kit's MOS models are valid only up to L = 10 um, which was not found in the model or PCell files read here.
@@ -158,6 +158,8 @@ DR-4, trim steps (trim_dc deck, direct, 23 December)
 
 The largest step is always the one from code 0 to 1, because R grows linearly with the code. The 30-seed trim_dc run is not built yet.
 
+The table above is from the array of single units. With the merged array (one rsil serpentine and one rhigh bar a piece), signoff sim trim_dc on 24 December gave step_pct 0.800, 0.797 and 0.807 %, and 0.628, 0.641 and 0.555 % at the 31 to 32 carry, at tt, slow_cold and fast_hot.
+
 DR-6, V(Cs) against the MP2 node at the end of PHI1 (blk_f2i deck, direct, clocked at 0.79 MHz through 2 kohm)
 
 - slow_cold, 1.1 V: Cs ends 0.107 % short of the MP2 node (0.3946 V).
@@ -178,26 +180,38 @@ DR-5, CPU time
 
 - 185 us loop runs, the committed loop deck with the sign-off options (second-order gear, reltol 1e-4, a 1e12 ohm shunt, chgtol 1e-15), after the new non-overlap generator and the merged array (direct runs, 24 December): 302 s of one core at tt, 209 s at slow_cold process at 27 C and 1.2 V, 196 s at slow_cold, 432 s at fast_hot process at 27 C and 1.2 V, and 426 s at fast_hot. That is 106 to 233 s per 100 us against the budget of 60 s, still over by a factor of 1.8 to 3.9. Before these changes the same deck took 497 s at tt.
 - The power deck with the divider at first order runs at about 28 s per us (see the design failures), and sign-off gives it 20 minutes, so its row has no figure in CI.
-- The wall time of the whole CI run is in the section on the CI run below.
+- The whole CI run (`.ci/run` on a clean clone, 24 December) took 5403 s of wall time on 8 cores: under the 120-minute limit, three times the 30-minute aim. The supply deck (9 runs of 620 us), the 30 mismatch samples and the trim search (8 loop runs a corner) make most of it.
 
 Loop at tt (signoff sim loop --corner tt, 24 December)
 
 - f = 1.0641 MHz, locked, so function_tt and f_untrimmed are met at tt on the schematic.
 - The same deck with the planted fault (tests/faults/swapped_copy_gates.patch applied to a copy) printed locked = 0 and no frequency: the VCO ran to a rail and no period fell in the window.
 
-DR-2, start-up at slow_cold (signoff sim startup --corner slow_cold, 24 December)
+DR-2, start-up (signoff sim startup at each corner, 24 December, with the inverter-chain non-overlap generator and the merged array)
 
-- settle_us = 131.1 us against the 150 us row, so the row is met there, but the plan's 105 us target is not. VCTRL is 0.658 V at 10 us, the end of the supply ramp, which is the capacitive preset at work (lock at slow_cold is near 0.53 V in the VCO block bench).
+- settle_us = 94.4 us at tt, 131.6 us at slow_cold and 75.4 us at fast_hot, against the 150 us row, so the row is met on the schematic, but the plan's 105 us target is not met at slow_cold. VCTRL is 0.718, 0.658 and 0.777 V at 10 us, the end of the supply ramp, which is the capacitive preset at work.
 
-DR-3, supply plateaus (signoff sim supply --corner slow_cold, 24 December)
+DR-3, supply plateaus
 
-- At 70 C the loop gave 0.8119, 0.8116 and 0.8118 MHz on the 1.2, 1.1 and 1.3 V plateaus, each over a 75 us window after 75 us or more of settling, so line_pct = 0.032 %.
-- The runs at 0 C and 27 C stopped with "timestep too small" at the MP1 node (355 us and 94 us), so the per-period record after each plateau change at slow_cold and 0 C that the review asked for was not obtained.
+- Per-period frequency at slow_cold and 0 C (sign-off run of 24 December, the 500 us deck): 0.7977 MHz at 149 us and 0.7989 MHz at 174 us on the 1.2 V plateau; after the step to 1.1 V at 180 to 190 us it fell to 0.635 MHz, overshot to 0.827 MHz at 230 us, and was within 0.2 % at 270 us and settled at 300 us; after the step to 1.3 V at 340 to 350 us it rose to 1.050 MHz, fell to 0.721 MHz at 370 us, and was within 0.5 % at 430 us and settled at 460 us.
+- In that run the 1.2 V window of the 70 C run (from 105 us) fell inside the lock, which is near 130 us there, and the run was void. The plateaus are now 220, 200 and 200 us long, with windows 115 us after each ramp. With them, slow_cold at 70 C gave 0.80906, 0.80916 and 0.80906 MHz, line_pct = 0.013 % (signoff sim, 24 December).
+- The other eight runs of that sign-off run, with the 500 us deck, gave line_pct from 0.028 % (tt, 70 C) to 0.260 % (slow_cold, 0 C). In the CI run of 24 December, with the committed 620 us deck, line_pct ranged from 0.013 % (slow_cold, 70 C) to 0.067 % (fast_hot, 0 C).
 
-DR-9, stability (signoff sim stability, 24 December)
+DR-9, stability (signoff sim stability, 24 December, the step now at 170 us)
 
-- tt: 13.2 % overshoot after the step from code 32 to 40, against 20 %.
-- fast_hot: 7.9 %.
+- tt: 12.2 % overshoot after the step from code 32 to 40, against 20 %.
+- slow_cold: 19.5 %, close to the limit. With the step at 110 us the same corner printed 103 %, because the loop there was still settling into lock when the code changed; the step now waits until 170 us.
+- fast_hot: 7.5 %.
+
+Trim search (signoff sim trim at each corner, 24 December)
+
+- tt: code 42, 0.99964 MHz, f_err_pct 0.037 %; 0.99677, 1.00025 and 0.99922 MHz at 0, 50 and 70 C, drift_pct 0.287 %.
+- slow_cold: code 1, 1.0023 MHz, f_err_pct 0.231 %; 0.99541, 1.00621 and 1.00814 MHz at 0, 50 and 70 C, drift_pct 0.688 %.
+- fast_hot: code 63 gives 1.2269 MHz, the end of the trim range; the run for code 63 at 50 C stopped with "timestep too small" at 19.7 us, so the bench printed no figure there.
+
+Loop at each corner (sign-off run of 24 December)
+
+- 1.0631 MHz at tt, 0.8050 MHz at slow_cold process and 1.4678 MHz at fast_hot process, both at 27 C and 1.2 V, each locked. At each corner's own supply and temperature the loop locked at 0.8008 MHz (slow_cold) and 1.4485 MHz (fast_hot) (direct runs).
 
 Loop at tt, earlier direct run (loop deck, 24 December)
 

@@ -18,18 +18,25 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-No whole sign-off run has finished yet, so this table is not signoff's spec/table.md of a CI run. It collects the figures of single-bench runs made on 24 December with `signoff sim` (or, where marked, the committed deck run directly with the same corner libraries and options). Every figure is from the schematic; no layout is drawn yet. Rows not listed have no figure yet and stand in signoff/pending with their reasons.
+From signoff's spec/table.md of the CI run of 24 December (`.ci/run` on a clean clone of the commit that replaced the non-overlap delay and merged the resistor array; 5403 s of wall time on 8 cores, verdict SIGNOFF OPEN). Every figure is from the schematic; no layout is drawn or extracted yet. Rows without a figure stand in signoff/pending with their reasons.
 
-| Row | Limit | Figure | Corner | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt | 0.90 to 1.10 MHz | 1.064 MHz | tt | met |
-| f_untrimmed | 0.75 to 1.25 MHz | 1.064 MHz | tt | met at tt; slow_cold run stopped, fast_hot about 1.48 MHz by analysis |
-| function_corners | locked | locked (0.804 MHz at slow_cold) | tt, slow_cold | the fast_hot run stopped at 124 us |
-| trim_step | at most 0.9 % | 0.804 % | tt, slow_cold, fast_hot (direct) | met |
-| startup | at most 150 us | 131.1 us | slow_cold | met there |
-| line | under 0.4 % | 0.032 % | slow_cold, 70 C | met there; other supply runs stopped |
-| stability | at most 20 % | 13.2 %, 7.9 % | tt, fast_hot | met there |
+| f_untrimmed | 0.75 to 1.25 MHz | 1.4678 MHz (0.8050 to 1.4678) | fast_hot process, 27 C, 1.2 V | missed at fast_hot, pending |
+| f_trimmed | at most 0.6 % | none (0.037 % at tt, 0.231 % at slow_cold) | fast_hot | not measured: the fast_hot trim run stopped, pending |
+| drift | at most 1 % | none (0.287 % at tt, 0.688 % at slow_cold) | fast_hot | not measured, pending |
+| line | at most 0.4 % | 0.067 % (0.013 to 0.067) | fast_hot, 0 C | met on the schematic |
+| mismatch | sigma/mean at most 1.5 % | none (0.336 % over the 29 samples that ran) | tt | not measured: sample 14 stopped, pending |
+| startup | at most 150 us | 131.6 us (75.4 to 131.6) | slow_cold | met on the schematic |
+| power | at most 6 uW | none | tt | not measured: the deck did not finish in its 20 minutes, pending |
+| trim_step | at most 0.9 % | 0.807 % (0.797 to 0.807) | fast_hot | met on the schematic |
+| drift_typical (stretch) | at most 0.4 % | 0.287 % | tt | met on the schematic |
+| function_tt | 0.90 to 1.10 MHz | 1.0631 MHz | tt | met on the schematic |
+| function_corners | locked | locked at every corner | all three | met on the schematic |
+| stability | at most 20 % | 19.5 % (7.5 to 19.5) | slow_cold | met on the schematic |
+| model_agreement, divider rows | | none | | not built yet, pending |
 
+The planted fault (swapped gates of the comparator's copy stacks) made function_tt fail in the same run.
 
 ## Use
 
@@ -41,7 +48,7 @@ The tests:
 
     make test
 
-`make signoff` runs the whole sign-off. At the present run time it takes about 2 hours on 8 cores.
+`make signoff` runs the whole sign-off; the CI run above took 90 minutes on 8 cores. `make power` runs the power deck to the end, outside sign-off, which needs over an hour of one core.
 
 ## Pins
 

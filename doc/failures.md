@@ -44,7 +44,7 @@ Runs of the whole loop with the first configuration (second-order gear, no shunt
 
 With the new non-overlap generator, three runs of the sign-off set still stopped with "timestep too small" (sign-off run and single-bench runs of 24 December): mismatch sample 14 at 30.5 us, the trim search at fast_hot for code 63 at 50 C at 19.7 us, and every loop run at reltol 1e-3 within 13 to 44 us. Saving every node of sample 14 (its own deck and seed, run directly) placed the stop in the VCO's restorer: R1, driven by the slow ring node, was crossing the threshold of the R2 stage, whose supply comes through its current-limiting devices. It is the same pattern as the first non-overlap generator, a slow edge into an inverter starved from both rails.
 
-Not fixed yet. The next attempt is a restorer whose first stage limits the edge by its own length instead of by series current sources, checked first with the VCO alone, clocked for 300 us at fast_hot process, 27 C and 1.2 V at reltol 1e-3. The mismatch and drift rows stay pending meanwhile, since a void sample or a stopped trim run voids the row.
+Not fixed yet. The VCO alone, with VCTRL held at 0.62 V (fast_hot process, 27 C, 1.2 V) or at 0.74 and 0.80 V (tt), ran 300 us at reltol 1e-3 without a stop (direct runs, 24 December), so the block bench does not reproduce it; the loop at reltol 1e-3 does, within 44 us at every corner tried, and is the test to use. The next attempt is a restorer whose first stage limits the edge by its own length instead of by series current sources. The mismatch and drift rows stay pending meanwhile, since a void sample or a stopped trim run voids the row.
 
 ## The power deck does not fit in a CI run
 
