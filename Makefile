@@ -30,8 +30,7 @@ loop: all
 # POWER AT TYPICAL, TO THE END
 # The power deck needs over an hour of one core, longer than sign-off gives it.
 power: all
-	$(PYTHON) benches/direct.py benches/power.sp build/power
-	$(PYTHON) -m kuttle_tick.freq build/power/power.dat --vdd 1.2 --lock-flag --start 96e-6 --min-cycles 50 --tol-pct 1.0 --wake 'v(wake)' --wake-interval 16
+	$(PYTHON) benches/direct.py power build/power
 
 # SIGN-OFF
 signoff: all

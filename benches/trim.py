@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from kuttle_tick import freq  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import kit  # noqa: E402
+
 TARGET_MHZ = 1.0
 PARALLEL = 3             # ngspice runs at a time, one thread each
 SEARCH_CODES = (16, 48)
@@ -100,24 +103,13 @@ def run(code, temp, work, header, netlist):
     return figures["f_mhz"]
 
 
-def spiceinit(work):
-    """ngspice reads the kit's compiled device models from a .spiceinit in its working folder."""
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    missing = [name for name in models if not (osdi / name).is_file()]
-    if missing:
-        sys.exit(f"trim: kit models missing under {osdi}: {', '.join(missing)}")
-    lines = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in models]
-    (work / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     work = pathlib.Path(environment("SIGNOFF_DIR"))
     if "kt_rtrim" not in pathlib.Path(netlist).read_text():
         sys.exit("trim: the configured netlist lacks kt_rtrim")
-    spiceinit(work)
+    kit.spiceinit(work, ["set num_threads=1"], "trim")
 
     # TRIM SEARCH
     # 1/f is linear in the code, so two runs give the line and a third checks the code it predicts.

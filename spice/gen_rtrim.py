@@ -16,6 +16,8 @@ KAPPA = 1.85
 PS_UM = 0.18
 RSIL_RSH, RSIL_RZ_UM = 7.0, 4.5      # ohm/sq, contact rzspec in ohm um
 RHIGH_RSH, RHIGH_RZ_UM = 1360.0, 80.0
+RSIL_DW, RSIL_XW = 0.01, 0.01        # width the subcircuit adds to w, and the model's xw on top, um
+RHIGH_DW, RHIGH_XW = -0.04, -0.04
 
 FIXED_UNITS = 125    # R0, about 0.80 of R(32)
 R0_PIECES = 5        # five 25-unit pieces keep its distributed capacitance; one device a unit ran 40 % slower
@@ -40,14 +42,14 @@ def rsil_leg(count):
     """Leg length of a serpentine of count legs with the resistance of count separate units."""
     # The kit counts each bend as (2/kappa) weff + ps of extra length, and each separate unit
     # has two contact heads of rzspec / w; the leg is lengthened by the difference.
-    bend = 2 / KAPPA * (RSIL_W_UM + 0.01) + PS_UM
-    heads = 2 * (RSIL_RZ_UM / RSIL_W_UM) / (RSIL_RSH / (RSIL_W_UM + 0.02))
+    bend = 2 / KAPPA * (RSIL_W_UM + RSIL_DW) + PS_UM
+    heads = 2 * (RSIL_RZ_UM / RSIL_W_UM) / (RSIL_RSH / (RSIL_W_UM + RSIL_DW + RSIL_XW))
     return RSIL_L_UM + (count - 1) / count * (heads - bend)
 
 
 def rhigh_length(count):
     """Length of one straight rhigh bar with the resistance of count separate units."""
-    heads = 2 * (RHIGH_RZ_UM / RHIGH_W_UM) / (RHIGH_RSH / (RHIGH_W_UM - 0.08))
+    heads = 2 * (RHIGH_RZ_UM / RHIGH_W_UM) / (RHIGH_RSH / (RHIGH_W_UM + RHIGH_DW + RHIGH_XW))
     return count * RHIGH_L_UM + (count - 1) * heads
 
 
