@@ -27,11 +27,11 @@ XMS3 S2 ND1 S3 VSS sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMS4 S3 ND1 VSS VSS sg13_lv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * COMPENSATION
-* Three fifths of Cc go to VDD, the rail of the VCO control device, and two fifths to VSS, so a dead-supply
-* ramp brings VCTRL up near its lock point instead of at VDD with the VCO stopped.
+* Cc goes to VDD, the source rail of the VCO's control device, so a supply step leaves the VCO's
+* gate-source voltage in place. kt_startup pulls VCTRL down from VDD after a dead-supply ramp.
 XCC1 VCTRL VDD cap_cmim w=36.6u l=36.6u   $ Cc about 10 pF in five pieces
 XCC2 VCTRL VDD cap_cmim w=36.6u l=36.6u
 XCC3 VCTRL VDD cap_cmim w=36.6u l=36.6u
-XCC4 VCTRL VSS cap_cmim w=36.6u l=36.6u
-XCC5 VCTRL VSS cap_cmim w=36.6u l=36.6u
+XCC4 VCTRL VDD cap_cmim w=36.6u l=36.6u
+XCC5 VCTRL VDD cap_cmim w=36.6u l=36.6u
 .ends kt_comparator
