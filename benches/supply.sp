@@ -1,32 +1,27 @@
-kuttle-tick supply: locked frequency on plateaus of 1.2, 1.1 and 1.3 V
+kuttle-tick supply: plateaus of 1.2, 1.1, 1.2 and 1.3 V with 10 us steps
 
 .include spice/kt_core.spice
+.include spice/kuttle_tick.spice
+.include benches/divider_pins.spice
 
-* DEAD SUPPLY, THEN PLATEAUS WITH 10 US RAMPS, EVERY CAPACITOR DISCHARGED AT T = 0
-* At slow_cold and 70 C the loop locks from the dead supply near 130 us, and settles to 0.1 % about
-* 110 us after a plateau change (sign-off run of 24 December). The post script's windows are
-* 145 to 220, 345 to 420 and 545 to 620 us, each 115 us after its ramp ends.
-VDD VDD 0 PWL(0 0 2u 1.2 220u 1.2 230u 1.1 420u 1.1 430u 1.3 620u 1.3)
-XCORE T5 T4 T3 T2 T1 T0 PHI1 PHI2 VCTRL VDD 0 kt_core
-XVCO VCTRL CLK VDD VDD 0 kt_vco
-XNOV CLK PHI1 PHI2 VDD 0 kt_nonoverlap
+* DEAD SUPPLY, THEN 0.1 V STEPS WITH 10 US RAMPS AT 200, 340 AND 480 US
+* Each plateau's window holds its last 65 us. The first plateau leaves the dead-supply
+* start 135 us at slow_cold, where start-up takes about 115 us.
+VDD VDD 0 PWL(0 0 2u 1.2 200u 1.2 210u 1.1 340u 1.1 350u 1.2 480u 1.2 490u 1.3 620u 1.3)
+XTOP T5 T4 T3 T2 T1 T0 N3 N2 N1 N0 RSTN CLK WAKE VDD 0 kuttle_tick
 
-* WIRE ESTIMATES AS IN KUTTLE_TICK
-* The divider netlist stops these runs with a timestep too small, so its four clock pins
-* (sg13g2_dfrbpq_1, 2.77 fF each in the kit's typical Liberty) are a capacitor here.
-CWVC VCTRL 0 20f
-CWCLK CLK 0 20f
-CDIV CLK 0 11f
-CWP1 PHI1 0 10f
-CWP2 PHI2 0 10f
-
-* TRIM PINS THROUGH 1 KOHM, CODE 32
+* PINS THROUGH 1 KOHM, CODE 32, DIVIDER HELD IN RESET
 RT5 VDD T5 1k
 RT4 T4 0 1k
 RT3 T3 0 1k
 RT2 T2 0 1k
 RT1 T1 0 1k
 RT0 T0 0 1k
+RN3 N3 0 1k
+RN2 VDD N2 1k
+RN1 N1 0 1k
+RN0 N0 0 1k
+RRST RSTN 0 1k
 
 .control
 save v(clk)

@@ -42,6 +42,7 @@ def loop_body():
     if not tran:
         sys.exit("trim: the loop deck has no transient")
     body = text[start:stop].replace(".include spice/", f".include {ROOT / 'spice'}/")
+    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
     return body, tran.group(0)
 
 

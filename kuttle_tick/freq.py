@@ -208,6 +208,25 @@ def settle_time(t_mid, per, t0, tol_pct=1.0, final_periods=20):
     return max(0.0, settled - t0) * 1e6
 
 
+def recovery_time(t_mid, per, t0, stop, f_final, tol_pct=1.0):
+    """Time in us from t0 until every later period up to stop is within tol_pct of f_final."""
+    t_mid = np.asarray(t_mid, dtype=float)
+    per = np.asarray(per, dtype=float)
+    if not (math.isfinite(f_final) and f_final > 0):
+        raise ExtractError("final frequency must be finite and positive")
+    chosen = (t_mid > t0) & (t_mid <= stop)
+    if not chosen.any():
+        raise ExtractError(f"no periods between {t0} s and {stop} s")
+    middles, lengths = t_mid[chosen], per[chosen]
+    outside = np.abs(1 / lengths - f_final) > tol_pct / 100 * f_final
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    if last == outside.size - 1:
+        raise NoLock(f"still outside {tol_pct}% of {f_final * 1e-6:.6g} MHz at {stop} s")
+    return float((middles[last] + lengths[last] / 2 - t0) * 1e6)
+
+
 def overshoot_pct(t_mid, per, t_step, pre_periods=20, final_periods=20):
     """Peak frequency excursion past the final value in percent of the step."""
     t_mid = np.asarray(t_mid, dtype=float)
@@ -301,6 +320,16 @@ def _window(text):
     return parts[0], start, stop
 
 
+def _recover(text):
+    parts = text.rsplit(":", 1)
+    if len(parts) != 2 or not re.fullmatch(r"\w+", parts[0]):
+        raise argparse.ArgumentTypeError(f"expected NAME:T0, got {text!r}")
+    try:
+        return parts[0], _finite(parts[1])
+    except (ValueError, argparse.ArgumentTypeError):
+        raise argparse.ArgumentTypeError(f"bad time in {text!r}") from None
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m kuttle_tick.freq",
@@ -321,6 +350,8 @@ def _parser():
     parser.add_argument("--window", type=_window, action="append", default=[],
                         metavar="NAME:START:STOP", help="plateau window, repeatable")
     parser.add_argument("--ref", help="window that line_pct is relative to")
+    parser.add_argument("--recover", type=_recover, action="append", default=[], metavar="NAME:T0",
+                        help="time from T0 until f stays within --tol-settle-pct of window NAME")
     parser.add_argument("--settle", action="store_true", help="print settle_us from --t0")
     parser.add_argument("--t0", type=_finite, help="settling reference time in s")
     parser.add_argument("--tol-settle-pct", type=_finite, default=1.0,
@@ -353,6 +384,14 @@ def _check_options(parser, args):
         parser.error("window names must be unique")
     if args.ref is not None and args.ref not in names:
         parser.error(f"--ref {args.ref} is not a window name")
+    for name, t0 in args.recover:
+        window = next((window for window in args.window if window[0] == name), None)
+        if window is None:
+            parser.error(f"--recover {name} is not a window name")
+        if not t0 < window[1]:
+            parser.error(f"--recover {name} starts after its window does")
+    if len({name for name, _ in args.recover}) != len(args.recover):
+        parser.error("--recover names must be unique")
     if args.settle != (args.t0 is not None):
         parser.error("--settle and --t0 go together")
 
@@ -410,6 +449,13 @@ def _figures(args):
             figures.append((f"f_mhz_{name}", plateaus[name]))
         if args.ref is not None:
             figures.append(("line_pct", line_pct(plateaus, args.ref)))
+        stops = {name: stop for name, _, stop in args.window}
+        recoveries = [recovery_time(middles, lengths, t0, stops[name], plateaus[name] * 1e6,
+                                    tol_pct=args.tol_settle_pct)
+                      for name, t0 in args.recover]
+        figures += [(f"recover_us_{name}", value) for (name, _), value in zip(args.recover, recoveries)]
+        if recoveries:
+            figures.append(("recover_us", max(recoveries)))
 
     chosen = _between(rising, args.start, args.stop)
     if args.settle:

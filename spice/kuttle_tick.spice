@@ -3,6 +3,7 @@
 XCORE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PHI1 PHI2 VCTRL VDD VSS kt_core
 XVCO VCTRL CLK VDD VDD VSS kt_vco
 XNOV CLK PHI1 PHI2 VDD VSS kt_nonoverlap
+XSU VCTRL PHI1 PHI2 VDD VSS kt_startup
 XDIV CLK RST_N NSEL3 NSEL2 NSEL1 NSEL0 WAKE VDD VSS kt_divider
 
 * WIRE ESTIMATES

@@ -412,6 +412,66 @@ def test_settle_time_known_value(tmp_path):
     assert parse_figures(run.stdout) == {"settle_us": pytest.approx(expected, abs=1e-3)}
 
 
+def supply_step(sign, count=80, before=40, depth=0.2, tau=5.0):
+    """Periods at 1 MHz, then a supply step that moves f by depth and decays over tau periods."""
+    after = 1.0 - sign * depth * np.exp(-np.arange(count) / tau)
+    frequencies = np.concatenate((np.full(before, 1.0), after))
+    rises = rises_from_periods(1e-6 / frequencies)
+    middles, lengths = freq.periods(rises)
+    # 0.2 exp(-k / 5) is above 1 % for k up to 14, so period 14 after the step is the last outside.
+    last = before + 14
+    expected = (middles[last] + lengths[last] / 2 - rises[before]) * 1e6 if last < middles.size else None
+    return rises, middles, lengths, expected
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["dip", "rise"])
+def test_recovery_time_known_value(sign):
+    rises, middles, lengths, expected = supply_step(sign)
+    t0 = rises[40]
+    assert freq.recovery_time(middles, lengths, t0, rises[-1], 1e6) == pytest.approx(expected)
+    assert freq.recovery_time(middles, lengths, t0, rises[-1], 1e6, tol_pct=50) == 0.0
+
+
+def test_recovery_time_never_settled_or_empty():
+    rises, middles, lengths, _ = supply_step(1, count=10)
+    with pytest.raises(freq.NoLock):
+        freq.recovery_time(middles, lengths, rises[40], rises[-1], 1e6)
+    with pytest.raises(freq.ExtractError):
+        freq.recovery_time(middles, lengths, rises[-1] + 1e-6, rises[-1] + 2e-6, 1e6)
+    with pytest.raises(freq.ExtractError):
+        freq.recovery_time(middles, lengths, rises[40], rises[-1], 0.0)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_recover_mode_prints_largest(tmp_path, order):
+    taus = {"slow": 5.0, "fast": 2.0}
+    frequencies, starts = [np.full(40, 1.0)], {}
+    for name in order:
+        starts[name] = sum(len(part) for part in frequencies)
+        frequencies.append(1.0 - 0.2 * np.exp(-np.arange(120) / taus[name]))
+    rises = rises_from_periods(1e-6 / np.concatenate(frequencies))
+    middles, lengths = freq.periods(rises)
+    t, v = clock_wave(rises)
+    path = write_wrdata(tmp_path / "supply.txt", {"time": t, "v(clk)": v})
+
+    args = [path, "--vdd", VDD]
+    expected = {}
+    for name in order:
+        first = starts[name]
+        args += ["--window", f"{name}:{rises[first + 50]:.9e}:{rises[first + 119]:.9e}",
+                 "--recover", f"{name}:{rises[first]:.9e}"]
+        outside = np.flatnonzero(0.2 * np.exp(-np.arange(120) / taus[name]) > 0.01)[-1]
+        last = first + outside
+        expected[name] = (middles[last] + lengths[last] / 2 - rises[first]) * 1e6
+    run = run_cli(*args)
+    assert run.returncode == 0, run.stderr
+    figures = parse_figures(run.stdout)
+    assert figures["recover_us_slow"] == pytest.approx(expected["slow"], abs=1e-3)
+    assert figures["recover_us_fast"] == pytest.approx(expected["fast"], abs=1e-3)
+    assert figures["recover_us"] == pytest.approx(expected["slow"], abs=1e-3)
+    assert expected["slow"] > expected["fast"] + 5
+
+
 # WAKE
 
 CLOCK = 1e-6
@@ -547,6 +607,9 @@ def test_cli_bad_input_exits_2(tmp_path, text, extra):
     ["--vdd", VDD, "--wake", "v(wake)"],
     ["--vdd", VDD, "--wake", "v(wake)", "--wake-interval", 16],
     ["--vdd", VDD, "--min-cycles", "many"],
+    ["--vdd", VDD, "--window", "lo:1e-6:2e-6", "--recover", "hi:0.5e-6"],
+    ["--vdd", VDD, "--window", "lo:1e-6:2e-6", "--recover", "lo:1.5e-6"],
+    ["--vdd", VDD, "--window", "lo:1e-6:2e-6", "--recover", "lo"],
 ])
 def test_cli_bad_option_exits_2(tmp_path, options):
     path = tmp_path / "wave.txt"
