@@ -300,6 +300,24 @@ def wake_check(t, clk, wake, vdd, start, interval):
 
 # COMMAND LINE
 
+# START FROM A SET STATE
+
+def operating_point_converged(log_text):
+    """True when ngspice solved the operating point, False when it fell back to a transient one."""
+    if "Transient op started" in log_text:
+        return False
+    if "Initial Transient Solution" not in log_text:
+        raise ExtractError("the log holds no operating point of a transient")
+    return True
+
+
+def held_error_mv(t, v, at, value):
+    """How far v is from value at time at, in mV."""
+    if not t[0] <= at <= t[-1]:
+        raise ExtractError(f"{at} s is outside the record ({t[0]} to {t[-1]} s)")
+    return 1e3 * abs(float(np.interp(at, t, v)) - value)
+
+
 def _finite(text):
     value = float(text)
     if not math.isfinite(value):
@@ -330,6 +348,13 @@ def _recover(text):
         raise argparse.ArgumentTypeError(f"bad time in {text!r}") from None
 
 
+def _held(text):
+    name, sep, value = text.rpartition("=")
+    if not sep or not name:
+        raise argparse.ArgumentTypeError(f"expected VECTOR=VOLTS, got {text!r}")
+    return name, _finite(value)
+
+
 def _parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m kuttle_tick.freq",
@@ -357,6 +382,12 @@ def _parser():
     parser.add_argument("--tol-settle-pct", type=_finite, default=1.0,
                         help="settling tolerance in %% (1)")
     parser.add_argument("--step", type=_finite, help="trim step time in s, prints overshoot_pct")
+    parser.add_argument("--op-log", metavar="FILE",
+                        help="ngspice log; fails unless the transient's operating point converged")
+    parser.add_argument("--held", type=_held, action="append", default=[], metavar="VECTOR=VOLTS",
+                        help="vector that must still be within --held-tol-mv of VOLTS at --held-at")
+    parser.add_argument("--held-at", type=_finite, default=1e-6, help="time of the --held check (1 us)")
+    parser.add_argument("--held-tol-mv", type=_finite, default=1.0, help="--held tolerance in mV (1)")
     parser.add_argument("--per-period", metavar="FILE.csv",
                         help="write mid time and frequency of every period")
     return parser
@@ -394,6 +425,10 @@ def _check_options(parser, args):
         parser.error("--recover names must be unique")
     if args.settle != (args.t0 is not None):
         parser.error("--settle and --t0 go together")
+    if not args.held_tol_mv > 0:
+        parser.error("--held-tol-mv must be positive")
+    if len({name for name, _ in args.held}) != len(args.held):
+        parser.error("--held vectors must be unique")
 
 
 def _vector(data, name):
@@ -419,6 +454,22 @@ def _figures(args):
         _write_per_period(args.per_period, middles, lengths)
 
     figures = []
+    if args.op_log is not None:
+        try:
+            log_text = open(args.op_log, errors="replace").read()
+        except OSError as error:
+            raise ExtractError(f"cannot read the log: {error}") from error
+        if not operating_point_converged(log_text):
+            raise ExtractError("the operating point did not converge (ngspice started a transient op)")
+        figures.append(("op_converged", 1))
+    if args.held:
+        errors = [held_error_mv(t, _vector(data, name), args.held_at, value) for name, value in args.held]
+        worst = max(errors)
+        if worst > args.held_tol_mv:
+            name = args.held[errors.index(worst)][0]
+            raise ExtractError(f"{name} is {worst:.3g} mV from its set value at {args.held_at} s")
+        figures.append(("held_error_mv", worst))
+
     window_kwargs = dict(min_cycles=args.min_cycles, tol_pct=args.tol_pct, periods=args.periods)
 
     if args.lock_flag:

@@ -626,3 +626,84 @@ def test_cli_number_format():
     assert freq._format(1e-5) == "0.00001"
     assert freq._format(172) == "172"
     assert not math.isnan(float(freq._format(12345678.9)))
+
+
+# START FROM A SET STATE
+
+GOOD_OP_LOG = "Circuit: run\n\nInitial Transient Solution\n--------------------------\nNode  Voltage\nvctrl 0.61\n"
+FALLBACK_OP_LOG = ("Warning: source stepping failed\nNote: Transient op started\n"
+                   "Note: Transient op finished successfully\n\nInitial Transient Solution\n")
+
+
+def held_file(tmp_path, vctrl_at_1us):
+    lengths = np.full(80, 1e-6)
+    t, v = clock_wave(rises_from_periods(lengths))
+    ramp = np.full(t.size, vctrl_at_1us)
+    write_wrdata(tmp_path / "held.txt", {"time": t, "v(clk)": v, "v(vctrl)": ramp})
+    return tmp_path / "held.txt"
+
+
+def test_operating_point_converged_reads_the_log():
+    assert freq.operating_point_converged(GOOD_OP_LOG)
+    assert not freq.operating_point_converged(FALLBACK_OP_LOG)
+    with pytest.raises(freq.ExtractError):
+        freq.operating_point_converged("Operating point simulation skipped by 'uic'\n")
+
+
+def test_held_error_known_value():
+    t = np.array([0.0, 1e-6, 2e-6])
+    v = np.array([0.600, 0.602, 0.610])
+    assert freq.held_error_mv(t, v, 1e-6, 0.6005) == pytest.approx(1.5)
+    assert freq.held_error_mv(t, v, 0.5e-6, 0.6) == pytest.approx(1.0)
+    with pytest.raises(freq.ExtractError):
+        freq.held_error_mv(t, v, 3e-6, 0.6)
+
+
+def test_cli_prints_op_and_held(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(GOOD_OP_LOG)
+    path = held_file(tmp_path, 0.6104)
+    run = run_cli(path, "--vdd", VDD, "--periods", 60, "--op-log", log, "--held", "v(vctrl)=0.610")
+    assert run.returncode == 0, run.stderr
+    figures = parse_figures(run.stdout)
+    assert figures["op_converged"] == 1
+    assert figures["held_error_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["f_mhz"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("log_text, vctrl_at_1us", [
+    (FALLBACK_OP_LOG, 0.610),
+    (None, 0.610),
+    ("", 0.610),
+    (GOOD_OP_LOG, 0.612),
+    (GOOD_OP_LOG, 0.608),
+], ids=["transient-op", "missing-log", "empty-log", "drifted-up", "drifted-down"])
+def test_cli_op_or_held_failure_exits_2(tmp_path, log_text, vctrl_at_1us):
+    log = tmp_path / "run.log"
+    if log_text is not None:
+        log.write_text(log_text)
+    path = held_file(tmp_path, vctrl_at_1us)
+    run = run_cli(path, "--vdd", VDD, "--periods", 60, "--op-log", log, "--held", "v(vctrl)=0.610")
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr
+
+
+@pytest.mark.parametrize("options", [
+    ["--held", "v(vctrl)"],
+    ["--held", "v(vctrl)=high"],
+    ["--held", "v(vctrl)=0.6", "--held", "v(vctrl)=0.6"],
+    ["--held", "v(vctrl)=0.6", "--held-tol-mv", "0"],
+])
+def test_cli_bad_held_option_exits_2(tmp_path, options):
+    path = held_file(tmp_path, 0.610)
+    run = run_cli(path, "--vdd", VDD, *options)
+    assert run.returncode == 2
+    assert run.stdout == ""
+
+
+def test_cli_held_unknown_vector_exits_2(tmp_path):
+    path = held_file(tmp_path, 0.610)
+    run = run_cli(path, "--vdd", VDD, "--held", "v(nothing)=0.6")
+    assert run.returncode == 2
+    assert run.stdout == ""
