@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop power signoff pending clean
+.PHONY: all rtrim check-generated test loop power trim-dc-seeds signoff pending clean
 
 all: rtrim divider
 
@@ -31,6 +31,12 @@ loop: all
 # The power deck needs over an hour of one core, longer than sign-off gives it.
 power: all
 	$(PYTHON) benches/direct.py power build/power
+
+# TRIM STEPS OVER 30 MISMATCH SEEDS, EVERY CORNER
+trim-dc-seeds: all
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) trim_dc --samples 30 --out build/trim_dc_seeds > build/trim_dc_seeds.log
+	cat build/trim_dc_seeds.log
 
 # SIGN-OFF
 signoff: all

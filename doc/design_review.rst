@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Findings DR-1 to DR-12 come from that review and were folded into the plan before the first circuit. Cases R2-1 to R2-4 come from a second reading of the plan. Findings CR-1 to CR-3 come from a review of one change to the plan made while the loop was built (a capacitive preset of VCTRL and of the MP2 node for start-up, and a cascoded comparator sink). That review was given only the specification and the changed plan, worked by hand and with a few device runs, and did not simulate the loop.
+The plan was reviewed before any circuit was designed. Findings DR-1 to DR-12 come from that review and were folded into the plan before the first circuit. Cases R2-1 to R2-4 come from a second reading of the plan. Findings CR-1 to CR-3 come from a review of one change to the plan made while the loop was built (a capacitive preset of VCTRL and of the MP2 node for start-up, and a cascoded comparator sink). That review was given only the specification and the changed plan, worked by hand and with a few device runs, and did not simulate the loop. Findings RV-1 to RV-4 come from a review of the revision made after the first loop was signed off at typical.
 
 The "Covered by" column names the bench or run that holds each case. Figures from runs are in the section below the table, each with the run that made it. A case whose bench is not built yet is marked so, and stands in signoff/pending.
 
@@ -109,6 +109,26 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
      - Minor
      - Not changed yet. Sixteen 4 um by 10 um devices a side would give 0.25 %.
      - mismatch bench
+   * - RV-1
+     - Centring the trim range by moving every code 2.5 % faster puts the untrimmed tt frequency at 1.09 MHz or more, against function_tt's 1.10 MHz, while extracted wiring on Cs (about 2 %) leaves slow_cold with no code low enough.
+     - Major
+     - Cs drawn smaller (26.14 um square) by the wiring that extraction will add, and 116 fixed units so that Rlsb is 0.86 % of R0. On the schematic the best code at slow_cold is now 5 and f at tt and code 32 is 1.084 MHz. The extracted figures wait for the drawn core.
+     - trim search and loop bench at every corner; the extracted core is on signoff/pending (layout)
+   * - RV-2
+     - The split Cc and C_B turn a 0.1 V supply step at slow_cold and 0 C into a 20 % dip and an 80 us re-lock.
+     - Major
+     - Cc and C_B returned to VDD, start-up given its own aid (kt_startup), and the project's own row supply_step (at most 25 us to within 1 %). The runs show a second cause that the review did not name: at a held gate-source voltage the ring runs 17 % faster for 0.1 V less supply, so the row is still missed.
+     - supply bench at slow_cold and 0 C (supply_step row); attempts in the record of design failures
+   * - RV-3
+     - A short preset list with uic cannot start a mismatch sample at lock: the array nodes start at 0 V, or a fast ramp lifts VCTRL far from lock.
+     - Blocker
+     - The mismatch deck sets VCTRL, the MP1 and MP2 nodes, one ring node and the start-up node by .ic without uic. Its post script fails a sample whose operating point fell back to a transient one, or whose VCTRL is more than 1 mV from its set value 1 us into the run.
+     - mismatch bench (op_converged and held_error_mv of every sample), extractor tests
+   * - RV-4
+     - A preset cannot shorten runs that start away from their own lock point, so the cost per simulated microsecond is what holds CI to its budget.
+     - Major
+     - Only the mismatch bench starts from the nominal lock. Every other bench keeps its settling segment, and the cost of a loop run is recorded against 60 s of one core per 100 us.
+     - CPU times in the record of design failures, CI wall time
 
 Runs
 ----
@@ -156,9 +176,41 @@ DR-4, trim steps (trim_dc deck, direct, 23 December)
      - 0.630
      - 717.9
 
-The largest step is always the one from code 0 to 1, because R grows linearly with the code. The 30-seed trim_dc run is not built yet.
+The largest step is always the one from code 0 to 1, because R grows linearly with the code.
 
 The table above is from the array of single units. With the merged array (one rsil serpentine and one rhigh bar a piece), signoff sim trim_dc on 24 December gave step_pct 0.800, 0.797 and 0.807 %, and 0.628, 0.641 and 0.555 % at the 31 to 32 carry, at tt, slow_cold and fast_hot.
+
+With 116 fixed units and the smaller Cs (RV-1), `make trim-dc-seeds` on 24 December gave step_pct 0.862, 0.859 and 0.870 % at tt, slow_cold and fast_hot. Its 30 mismatch seeds, which signoff draws at tt, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Lowest, %
+     - Highest, %
+     - Sigma, %
+   * - largest (0 to 1)
+     - 0.860
+     - 0.885
+     - 0.007
+   * - 3 to 4
+     - 0.766
+     - 0.859
+     - 0.022
+   * - 7 to 8
+     - 0.752
+     - 0.860
+     - 0.027
+   * - 15 to 16
+     - 0.655
+     - 0.783
+     - 0.032
+   * - 31 to 32
+     - 0.576
+     - 0.735
+     - 0.039
+
+Every seed keeps each step under the 0.9 % of the specification.
 
 DR-6, V(Cs) against the MP2 node at the end of PHI1 (blk_f2i deck, direct, clocked at 0.79 MHz through 2 kohm)
 

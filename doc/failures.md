@@ -30,6 +30,17 @@ With all of Cc and C_B returned to VDD, a 10 us supply ramp leaves VCTRL and the
 
 Fix: Cc is split three fifths to VDD and two fifths to VSS, and C_B evenly between the rails, so that both nodes come up near their lock values. The same scratch run settled at 119 us. The change was reviewed before it was built (CR-1 to CR-3 in the design review). The startup bench holds the row at every corner.
 
+## Start-up with Cc and C_B back on VDD
+
+The split of Cc and C_B (previous entry) coupled 0.4 and 0.5 of every supply step onto the VCO control and the MP2 node, so a 0.1 V step at slow_cold and 0 C dipped f by 20 % and took about 80 us to settle. Cc and C_B are now wholly on VDD, and start-up has its own aid, kt_startup. A node P rises with VDD through 0.9 pF while the supply ramps and holds a pMOS follower on VCTRL, which pulls VCTRL to one threshold above VSS, under the lock point, so the VCO starts at once. A switched capacitor on PHI1 and PHI2 then discharges P in about eight clock cycles, and the pull lets go. A supply step moves P by at most the step, far under the inverter's threshold, so the aid never arms again once the loop runs.
+
+- Start-up (signoff sim startup, 24 December): 86.0 us at tt, 113.7 us at slow_cold and 67.0 us at fast_hot, against the 150 us row.
+- Stability after the trim step at slow_cold (signoff sim stability, 24 December): 10.8 % overshoot, inside the 16 % that leaves 20 % of the limit as margin.
+
+## A test read build output that a clean build did not make
+
+A CI run on 24 December failed after 19 s (exit code 2). A test of the divider's co-simulation wrapper read build/divider/kt_divider_cosim.v and its SPICE wrapper, which `make all` did not build on a clean clone, so `make test` failed before the sign-off started. None of that work landed. Every file that a test or bench reads must now come from `make all`, and `.ci/run` is run on a fresh clone before a change is committed.
+
 ## The divider netlist stops second-order runs
 
 With ngspice's second-order gear, runs that contain the synthesised divider stop with "timestep too small" at random CLK edges, in the divider block bench and in every loop run that held the divider (at 5.7 to 11 us). First-order gear (maxord=1) runs the divider bench, but a loop run with the divider then crept at about 1 us of simulated time a minute and stopped at 11 us.
@@ -59,3 +70,16 @@ In the sign-off run of 24 December the supply deck at slow_cold and 70 C was voi
 ## Untrimmed and trimmed frequency at fast_hot
 
 Attempt 1 (sign-off run and trim search of 24 December, schematic): f_untrimmed is 1.468 MHz at fast_hot process, 27 C and 1.2 V, against 0.75 to 1.25 MHz, and the trim search there reaches only 1.227 MHz at code 63, a 22.7 % error against 0.6 %. Both passives sit at their bcs corner at once, so R(32)·Cs is about 0.68 us against 0.94 us at tt; a 6-bit trim of 0.8 % steps covers about 50 %. At tt the search gives 0.037 % (code 42) and at slow_cold 0.23 % (code 1).
+
+## Recovery after a 0.1 V supply step (supply_step)
+
+The project's own row asks for f within 1 % of its new plateau 25 us after the start of a 0.1 V step with a 10 us ramp, at slow_cold and 0 C. Saving VDD - VCTRL through the step to 1.1 V showed it held at 0.5555 V by Cc, as intended, while f rose from 0.815 to 0.953 MHz (17 %) over the ramp. At a held gate-source voltage of its control device, the ring runs faster on the lower supply, and the loop then needs about three of its time constants to pull f back. A second, slower bump follows 10 to 20 us after the ramp.
+
+Attempt 1 (signoff sim supply at slow_cold and 0 C, 24 December): Cc and C_B wholly on VDD. recover_us is 59.1 us (59.1, 55.6 and 50.3 us for the steps to 1.1, 1.2 and 1.3 V). line_pct is 0.138 %, so the line row holds.
+
+Attempt 2 (direct run of the same deck with the step to 1.1 V and back, 24 December): four fifths of Cc on VDD and one fifth on VSS, so that VCTRL follows the supply by 0.8 and the gate-source voltage falls with it. f dipped by 5 % and then rose 2.4 % above its plateau, within 1 % about 50 us after the step. The run stopped with a timestep too small at the MP2 node 65 us after the step back to 1.2 V.
+
+Attempt 3 (as attempt 2): six sevenths of Cc on VDD, the share that cancels the ring's 17 % in the first microseconds. The peak error fell to 3.2 %, within 1 % 41 us after the step down and 35 us after the step up, and the run again stopped at the MP2 node 58 us after the step up.
+
+The split is not kept, because of the two stops, and the row stays pending with 59.1 us. The next attempt is in the VCO: a ring whose delay at a held control current does not depend on VDD, for example one whose stages run from a rail regulated from the bias instead of from VDD.
+
