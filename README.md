@@ -10,10 +10,12 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
           | I_BIAS copy
           v
      kt_comparator --VCTRL--> kt_vco (7 starved stages) --CLK--+--> kt_divider --> WAKE
-          ^  (Cc, 3/5 to VDD, 2/5 to VSS)                       |
-          | I_OUT copy                                          v
+          ^  (Cc to VDD)        ^                               |
+          |                     | pull after power-up           |
+          |                kt_startup <--- PHI1/PHI2 ---+       |
+          | I_OUT copy                                  |       v
   VDD -- MP2 ----+---- Cs switched by PHI1/PHI2 <---- kt_nonoverlap
-          (kt_f2i, C_B on the MP2 node)                          I_OUT = f · Cs · V_R
+          (kt_f2i, C_B to VDD)                                   I_OUT = f · Cs · V_R
 ```
 
 ## Results
