@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop power signoff pending clean
+.PHONY: all rtrim check-generated test loop power signoff pending clean layout core-signoff check-rules picture
 
 all: rtrim divider
 
@@ -18,6 +18,28 @@ check-generated:
 	@mkdir -p build/check
 	$(PYTHON) spice/gen_rtrim.py build/check/kt_rtrim.spice
 	diff -u spice/kt_rtrim.spice build/check/kt_rtrim.spice
+
+# LAYOUT OF KT_CORE
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/layout/kt_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/kt_core.py spice/kt_core.spice spice/kt_bias.spice spice/kt_rtrim.spice spice/kt_f2i.spice spice/kt_comparator.spice
+	@mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(KIT_KLAYOUT) KT_GDS=$@ $(KLAYOUT) -zz -r layout/kt_core.py
+	test -s $@
+
+check-rules: $(CORE_GDS)
+	$(PYTHON_EXE) layout/check_rules.py $(CORE_GDS)
+
+picture: $(CORE_GDS)
+	$(PYTHON_EXE) layout/picture.py $(CORE_GDS) doc/kt_core_layout.png
+
+core-signoff: $(CORE_GDS)
+	$(SIGNOFF) run signoff/kt_core.toml
 
 # TESTS
 test: check-generated
@@ -38,6 +60,8 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+PYTHON_EXE ?= $(PYTHON)
 
 clean:
 	rm -rf build

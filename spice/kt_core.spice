@@ -4,9 +4,4 @@ XBIAS NR VDD VSS kt_bias
 XRTRIM NR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS kt_rtrim
 XF2I PHI1 PHI2 NR NC VDD VSS kt_f2i
 XCMP NR NC VCTRL VDD VSS kt_comparator
-
-* WIRE ESTIMATES
-CWNR NR VSS 30f   $ MP1 gate to the comparator copy and the array top
-CWNC NC VSS 30f   $ MP2 node across the core to the copy stack
-CWVC VCTRL VSS 10f
 .ends kt_core
