@@ -61,7 +61,7 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-PYTHON_EXE ?= $(PYTHON)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 PITCH = 0.8          # stub and track pitch in the channels
 STUB = 0.29          # Metal2 stub and via pad width
 ROW_TOP = 184.0      # everything in the device row lies between 0 and here
+RSIL_LEG = 182.5     # one unit of the kit's rsil, so a chain of separate legs has exactly count units
 CHANNEL_GAP = 1.5
 
 
@@ -184,7 +185,7 @@ def resistor_array(rsil, rhigh, x):
         legs += [(centre - offset, group), (centre + offset, group)]
     legs += [(centre, group) for group in centre_group]
 
-    middle = ROW_TOP / 2 - 0.9
+    middle = RSIL_LEG / 2  # every bar is centred on the legs
     for index, bar in enumerate(left_bars[::-1] + [None] + right_bars):
         if bar is None:
             continue
@@ -286,7 +287,7 @@ def channel(side):
 
 def check_stubs():
     stubs = []
-    for side, sign in (("low", -1), ("high", 1)):
+    for side in ("low", "high"):
         for net, x, y in pins[side]:
             stubs.append((net, x, y, side))
     stubs.sort(key=lambda s: s[1])
@@ -301,12 +302,12 @@ def check_stubs():
 # TOP CELL
 def build():
     devices = {d[0]: d for d in flatten(read_subckts())}
-    pick = lambda *names: [devices[n] for n in names]
     x = 0.0
 
+    # Feedthrough columns sit two pitches apart, since long neighbours couple strongly.
     def pool(x):
-        columns.extend(snap(x + 0.6 + k * PITCH) for k in range(12))
-        return x + 12 * PITCH + 1.0
+        columns.extend(snap(x + 0.6 + k * 2 * PITCH) for k in range(10))
+        return x + 20 * PITCH + 1.0
 
     # switches and inverters
     x = pool(x)
@@ -348,6 +349,10 @@ def build():
         if index % 3 == 2:
             x = tap("ptap1", "VSS", x + 0.4, 40)
     x = tap("ptap1", "VSS", x + 0.4, 40)
+    # SW2 is drawn with drain and source exchanged, so every pin of Cs lands in the upper channel
+    # and the node needs no feedthrough.
+    name, model, (drain, gate, source, bulk), params = devices["F2I_SW2"]
+    devices["F2I_SW2"] = (name, model, [source, gate, drain, bulk], params)
     for name in ["F2I_DUM", "F2I_SW1", "F2I_SW2"]:
         x = mos(devices[name], x + 0.6)
     x = tap("ptap1", "VSS", x + 0.6, 4)
@@ -356,12 +361,13 @@ def build():
 
     # capacitors above the upper channel, Cs last beside its switches
     y = ROW_TOP + CHANNEL_GAP + 40 * PITCH + 6.0
-    caps = [devices[f"CMP_CC{k}"] for k in range(1, 6)] + pick("F2I_CB1", "F2I_CB2", "F2I_CS")
+    caps = [devices[f"CMP_CC{k}"] for k in range(1, 6)] + [devices[n] for n in ("F2I_CB1", "F2I_CB2", "F2I_CS")]
     x = width - sum(microns(d[3]["w"]) + 6.0 for d in caps)
     for device in caps:
         x = capacitor(device, x, y)
 
     feedthroughs()
+    print(f"kt_core: {len(columns)} feedthrough columns spare")
     check_stubs()
     low = channel("low")
     high = channel("high")
@@ -376,8 +382,6 @@ def build():
         top.shapes(layer["Metal3.text"]).insert(pya.DText(net, pya.DTrans(left, track_y[net])))
     print(f"kt_core: {len(devices)} devices, {low[2]} lower and {high[2]} upper tracks")
 
-
-RSIL_LEG = 182.5     # one unit of the kit's rsil, so a chain of separate legs has exactly count units
 
 build()
 os.makedirs(os.path.dirname(TARGET), exist_ok=True)
