@@ -108,6 +108,7 @@ def pin(net, x, y, side):
 
 
 # DEVICES
+# The kit's MOS PCells bring no gate contact, so one is drawn on a poly tab here.
 # Every pin is a Metal1 to Metal2 via. A Metal2 stub runs straight from it to its net's Metal3 track,
 # in the channel below the row ("low") or above it ("high").
 def mos(device, x):
@@ -176,7 +177,8 @@ def resistor_array(rsil, rhigh, x):
     bars = sorted(rhigh, key=lambda d: -microns(d[3]["l"]))
     fixed_bars = [d for d in bars if "r0_" in d[0]]
     trim_bars = [d for d in bars if "r0_" not in d[0]]
-    left_bars = fixed_bars[:2] + trim_bars[1::2]
+    # from the centre outwards, trim bars inside and the fixed ones mirrored outside them
+    left_bars = trim_bars[1::2] + fixed_bars[1::-1]
     right_bars = trim_bars[0::2] + fixed_bars[2:]
     centre = x + total * leg_pitch + len(left_bars) * bar_pitch + 3.0
     legs = []  # (x, group)
@@ -184,12 +186,15 @@ def resistor_array(rsil, rhigh, x):
         offset = len(left_bars) * bar_pitch + 3.0 + slot * leg_pitch + 0.5
         legs += [(centre - offset, group), (centre + offset, group)]
     legs += [(centre, group) for group in centre_group]
+    for group in groups:
+        spread = [leg_x - centre for leg_x, leg_group in legs if leg_group == group]
+        if abs(sum(spread)) > 0.01:
+            fail(f"rsil group {group} is off the array centre by {sum(spread) / len(spread):.3f} um")
 
     middle = RSIL_LEG / 2  # every bar is centred on the legs
-    for index, bar in enumerate(left_bars[::-1] + [None] + right_bars):
-        if bar is None:
-            continue
-        bar_x = centre + (index - len(left_bars)) * bar_pitch
+    placed = [(bar, -(k + 1)) for k, bar in enumerate(left_bars)] + [(bar, k + 1) for k, bar in enumerate(right_bars)]
+    for bar, step in placed:
+        bar_x = centre + step * bar_pitch
         length = snap(microns(bar[3]["l"]))  # the kit's grid, within the match tolerance
         bottom = snap(middle - length / 2)
         place("rhigh", {"w": bar[3]["w"], "l": f"{length:.3f}u"}, bar_x - 1.1, bottom)
