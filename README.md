@@ -69,12 +69,13 @@ The tests:
 |---|---|
 | spice/ | one hand-written SPICE subcircuit a block, and gen_rtrim.py, which writes kt_rtrim.spice |
 | rtl/ | the divider in SystemVerilog, its Yosys script and the netlist writer |
+| layout/ | the KLayout script that draws kt_core from the kit's PCells, our own check of two kit rules, and the script of the layout picture |
 | benches/ | ngspice decks of the transistor rows, the trim search (trim.py), and block benches under blocks/ |
 | kuttle_tick/ | the frequency extractor (freq.py), used by every bench as its post script |
-| tests/ | pytest tests of the extractor, and planted faults under faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the extractor and the rule check, and planted faults under faults/ |
+| signoff/ | the sign-off configurations (kuttle_tick.toml for the whole clock, kt_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the design review table and the record of design failures |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with the kit's standard cells, Python 3 with numpy and pytest, and make. `.ci/run` installs numpy and pytest with pip.
+The project needs `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with the kit's standard cells, KLayout with the kit's PCells (and a Python that holds the klayout module, $PYTHON_EXE), Magic and Netgen for the extraction and LVS that signoff runs, Python 3 with numpy and pytest, and make. `.ci/run` installs numpy and pytest with pip.
