@@ -707,3 +707,13 @@ def test_cli_held_unknown_vector_exits_2(tmp_path):
     run = run_cli(path, "--vdd", VDD, "--held", "v(nothing)=0.6")
     assert run.returncode == 2
     assert run.stdout == ""
+
+
+def test_lock_flag_with_missing_wake_vector_exits_2(tmp_path):
+    rises = 1e-6 + 1e-6 * np.arange(120)
+    t, v = clock_wave(rises)
+    path = write_wrdata(tmp_path / "clk.txt", {"time": t, "v(clk)": v})
+    run = run_cli(path, "--vdd", VDD, "--lock-flag", "--wake", "v(wake)", "--wake-interval", 16)
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert "v(wake)" in run.stderr
