@@ -38,12 +38,18 @@ def loop_body():
     text = LOOP_DECK.read_text()
     start = text.index(".include spice/kt_core.spice")
     stop = text.index(".control")
-    tran = re.search(r"^tran .*$", text[stop:], re.M)
+    control = text[stop:]
+    tran = re.search(r"^tran .*$", control, re.M)
     if not tran:
         sys.exit("trim: the loop deck has no transient")
+    settings = re.findall(r"^set .*$", control[:tran.start()], re.M)
     body = text[start:stop].replace(".include spice/", f".include {ROOT / 'spice'}/")
-    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
-    return body, tran.group(0)
+    # Bench subcircuits are inlined, so that $ROOT in them names this checkout as sign-off's own
+    # expansion does.
+    body = re.sub(r"^\.include benches/(\S+)$",
+                  lambda match: (ROOT / "benches" / match.group(1)).read_text().replace("$ROOT", str(ROOT)),
+                  body, flags=re.M)
+    return body, settings, tran.group(0)
 
 
 def loop_window():
@@ -70,7 +76,7 @@ def with_code(body, code):
 
 
 def run(code, temp, work, header, netlist):
-    body, tran = loop_body()
+    body, settings, tran = loop_body()
     name = f"code{code}_t{temp}"
     deck = work / f"{name}.sp"
     data = work / f"{name}.dat"
@@ -81,6 +87,7 @@ def run(code, temp, work, header, netlist):
         f".include {netlist}",
         with_code(body, code),
         ".control",
+        *settings,
         "save v(clk)",
         tran,
         "set wr_singlescale",

@@ -83,3 +83,31 @@ Attempt 3 (as attempt 2): six sevenths of Cc on VDD, the share that cancels the 
 
 The split is not kept, because of the two stops, and the row stays pending with 59.1 us. The next attempt is in the VCO: a ring whose delay at a held control current does not depend on VDD, for example one whose stages run from a rail regulated from the bias instead of from VDD.
 
+## Loop runs at reltol 1e-3 stop at CLK edges outside the VCO
+
+Every loop run at reltol 1e-3 stops with "timestep too small" in the step that follows a ring edge on A6 through the restorer to CLK, the non-overlap phases and the converter switches. The stop remains with the VCO taken out: with VCTRL on 50 fF and a smooth clock with no breakpoints on CLK, the tt loop stopped at 9.5 us (direct runs, 24 December). The same run with maxord=1, or with either converter switch held off, ran 30 us, and with ideal phases in place of the generator the converter ran 60 us at tt and at slow_cold process (27 C, 1.2 V). The generator alone, on a smooth clock with light phase loads, stopped at 12.0 us at slow_cold process. The series pMOS nodes of its NORs (G1, G2) float up to 1.54 V. Its block bench passed because a PULSE clock's breakpoints restart the integration at first order, so block benches of clocked parts need a clock with no breakpoints, for example `V = 0.6 * (1 + tanh(20 * sin(2 * pi * 1e6 * time)))`.
+
+With the NOR pMOS stacks swapped, so that the device gated by the delayed phase sits on VDD, the loop at reltol 1e-3 ran to the end at tt and stopped at 125 us at slow_cold process (direct runs, 24 December). The generator is therefore part of the fault, not all of it.
+
+Restorers that avoid the starved stages were no better. A long-L first stage (L = 1 um) stopped the tt loop even at reltol 1e-4 (32.2 us), a Schmitt first stage stopped the VCO alone, and a plain second stage stopped at reltol 1e-3 (direct runs, 24 December). The starved restorer is kept, the sign-off keeps reltol 1e-4, and the fault stays on the pending list under convergence.
+
+## Cost of a loop run
+
+At the sign-off options (185 us loop runs, direct runs of the committed deck, 24 December):
+
+| Corner | CPU, s | s per 100 us | Accepted points | Rejected points | Iterations |
+|---|---|---|---|---|---|
+| tt | 301.6 | 163 | 122,994 | 58,387 | 663,772 |
+| slow_cold process, 27 C, 1.2 V | 241.4 | 130 | 91,918 | 40,791 | 484,679 |
+| slow_cold | 228.6 | 124 | 85,245 | 38,489 | 454,921 |
+| fast_hot process, 27 C, 1.2 V | 450.0 | 243 | 169,117 | 78,339 | 913,389 |
+| fast_hot process, 50 C, code 63 | 377.5 | 204 | 139,664 | 65,105 | 752,211 |
+
+That is about 590 time points a period, a third of them rejected, and 55 % of the points within 10 ns of a CLK edge. With the VCO removed and a smooth clock on CLK the rest of the loop costs about 50 s per 100 us, so the 60 s budget cannot be met by the VCO alone. The restorer holds most of the VCO's share: R1 is between the rails about 81 ns a period at a median step of 0.2 ns.
+
+- Attempt 1: the inverter-chain non-overlap generator and the merged resistor array (design review, DR-5), 106 to 233 s per 100 us.
+- Attempt 2: the restorer candidates above, none of which ran cheaper without stopping.
+- Attempt 3: the drawn kt_core in the loop. Magic's extraction holds the 179 rsil legs that the layout script draws one by one, and 3,297 capacitors, and a loop run at tt took about 950 s of one core (signoff sim loop, 24 December, Cs of 25.95 um), 3.4 times the schematic run. The loop benches keep the schematic until the array is drawn as the schematic's merged pieces.
+
+The budget is still missed, and the row stands under runtime on the pending list.
+
