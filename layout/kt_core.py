@@ -12,7 +12,8 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "NWell": (31, 0), "PolyRes": (128, 0), "RES": (24, 0), "HeatRes": (52, 0),
+    "EXTBlock": (111, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -20,7 +21,6 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 PITCH = 0.8          # stub and track pitch in the channels
 STUB = 0.29          # Metal2 stub and via pad width
 ROW_TOP = 184.0      # everything in the device row lies between 0 and here
-RSIL_LEG = 182.5     # one unit of the kit's rsil, so a chain of separate legs has exactly count units
 CHANNEL_GAP = 1.5
 
 
@@ -157,44 +157,88 @@ def well(x1, x2, height):
 
 
 # RESISTOR ARRAY
+# The kit's rsil PCell draws no bends, so every serpentine is drawn here with the PCell's own layers,
+# legs one ps apart as the rsil model assumes for b.
+RSIL_PS = 0.18
+SERPENTINE_GAP = 1.2
+BAR_PITCH = 4.0
+BAR_OFFSET = 2.4     # segment 0's bar beside its leg at the centre
+
+
+def serpentine(device, centres):
+    """One rsil device, its legs centred on the given x in series order."""
+    width = microns(device[3]["w"])
+    length = snap(microns(device[3]["l"]))
+    half = width / 2
+    for index, leg_x in enumerate(centres):
+        for name in ("PolyRes", "RES", "HeatRes"):
+            box(name, leg_x - half, 0, leg_x + half, length)
+        if index + 1 < len(centres):
+            low, high = sorted((leg_x, centres[index + 1]))
+            bend = (length, length + width) if index % 2 == 0 else (-width, 0)
+            for name in ("PolyRes", "RES", "HeatRes"):
+                box(name, low - half, bend[0], high + half, bend[1])
+    low, high = min(centres) - half, max(centres) + half
+    box("EXTBlock", low - 0.18, -width - 0.18 if len(centres) > 2 else -0.53,
+        high + 0.18, length + (width + 0.18 if len(centres) > 1 else 0.53))
+
+    # heads at the first leg's foot and the last leg's free end
+    ends = [(centres[0], False), (centres[-1], len(centres) % 2 == 1)]
+    for (leg_x, at_top), net, neighbour in zip(ends, device[2][:2], (centres[1:2], centres[-2:-1])):
+        if at_top:
+            box("GatPoly", leg_x - half, length, leg_x + half, length + 0.35)
+            box("Cont", leg_x - half + 0.07, length + 0.12, leg_x + half - 0.07, length + 0.28)
+            box("Metal1", leg_x - half + 0.02, length + 0.07, leg_x + half - 0.02, length + 0.33)
+        else:
+            box("GatPoly", leg_x - half, -0.35, leg_x + half, 0)
+            box("Cont", leg_x - half + 0.07, -0.28, leg_x + half - 0.07, -0.12)
+            box("Metal1", leg_x - half + 0.02, -0.33, leg_x + half - 0.02, -0.07)
+        # Both heads of a two-leg piece sit at its foot, one ps apart, so their vias lean outwards.
+        via_x = leg_x + (0.12 if neighbour and leg_x > neighbour[0] else -0.12 if neighbour else 0)
+        via_y = length + 0.2 if at_top else -0.2
+        via(via_x, via_y, 1, 2)
+        pin(net, via_x, via_y, "high" if at_top else "low")
+
+
 def resistor_array(rsil, rhigh, x):
-    """rsil legs mirrored about the centre leg, rhigh bars around it, every piece's chain in series."""
-    groups = {}
-    for device in rsil:
-        groups.setdefault("fixed" if "r0_" in device[0] else device[0], []).append(device)
-    pairs = {group: sum(int(d[3].get("b", "0")) + 1 for d in members) // 2 for group, members in groups.items()}
-    centre_group = [group for group, members in groups.items() if pairs[group] == 0]
-    total = sum(pairs.values())
+    """Halves of every piece mirrored about segment 0 at the centre, rhigh bars in a band around it."""
+    pieces = {d[0].split("_S", 1)[1]: d for d in rsil}
+    bars = {d[0].split("_H", 1)[1]: d for d in rhigh}
+    pitch = microns(rsil[0][3]["w"]) + RSIL_PS
 
-    # largest deficit first, so every group is spread over the array
-    slots, taken = [], {group: 0 for group in pairs}
-    for slot in range(total):
-        group = max((g for g in pairs if taken[g] < pairs[g]), key=lambda g: (pairs[g] - taken[g]) / pairs[g])
-        taken[group] += 1
-        slots.append(group)
+    # outwards from the centre, halves a to the left and b to the right, the fixed part outermost
+    trim = sorted((name[:-1] for name in pieces if name[-1] == "a"), key=lambda name: int(name[1:]))
+    left = [name + "a" for name in trim] + ["r0_1", "r0_0"]
+    right = [name + "b" for name in trim] + ["r0_2", "r0_3"]
+    if sorted(left + right + ["b0"]) != sorted(pieces) or sorted(pieces) != sorted(bars):
+        fail(f"unexpected resistor pieces {sorted(pieces)}")
+    legs = {name: int(pieces[name][3].get("b", "0")) + 1 for name in pieces}
+    for inner, outer in zip(left, right):
+        if legs[inner] != legs[outer]:
+            fail(f"pieces {inner} and {outer} differ")
 
-    leg_pitch, bar_pitch = 1.6, 4.0
-    bars = sorted(rhigh, key=lambda d: -microns(d[3]["l"]))
-    fixed_bars = [d for d in bars if "r0_" in d[0]]
-    trim_bars = [d for d in bars if "r0_" not in d[0]]
-    # from the centre outwards, trim bars inside and the fixed ones mirrored outside them
-    left_bars = trim_bars[1::2] + fixed_bars[1::-1]
-    right_bars = trim_bars[0::2] + fixed_bars[2:]
-    centre = x + total * leg_pitch + len(left_bars) * bar_pitch + 3.0
-    legs = []  # (x, group)
-    for slot, group in enumerate(slots):
-        offset = len(left_bars) * bar_pitch + 3.0 + slot * leg_pitch + 0.5
-        legs += [(centre - offset, group), (centre + offset, group)]
-    legs += [(centre, group) for group in centre_group]
-    for group in groups:
-        spread = [leg_x - centre for leg_x, leg_group in legs if leg_group == group]
-        if abs(sum(spread)) > 0.01:
-            fail(f"rsil group {group} is off the array centre by {sum(spread) / len(spread):.3f} um")
+    band = BAR_OFFSET + len(left) * BAR_PITCH + 3.0
+    reach = band + sum(legs[name] * pitch + SERPENTINE_GAP for name in left)
+    centre = snap(x + reach)
+    placed = {"b0": [centre]}
+    offset = band
+    for inner, outer in zip(left, right):
+        offsets = [offset + pitch * k for k in range(legs[inner])]
+        placed[inner] = [centre - d for d in offsets]
+        placed[outer] = [centre + d for d in offsets]
+        offset = offsets[-1] + pitch + SERPENTINE_GAP
+    for name, centres in placed.items():
+        if name != "b0" and abs(sum(centres) / len(centres) + sum(placed[mirror(name)]) / len(centres) - 2 * centre) > 0.01:
+            fail(f"rsil piece {name} is not mirrored about the array centre")
+        serpentine(pieces[name], centres)
 
-    middle = RSIL_LEG / 2  # every bar is centred on the legs
-    placed = [(bar, -(k + 1)) for k, bar in enumerate(left_bars)] + [(bar, k + 1) for k, bar in enumerate(right_bars)]
-    for bar, step in placed:
-        bar_x = centre + step * bar_pitch
+    middle = snap(microns(pieces["b0"][3]["l"]) / 2)  # every bar is centred on the legs
+    steps = [("b0", BAR_OFFSET)]
+    steps += [(name, -(BAR_OFFSET + (k + 1) * BAR_PITCH)) for k, name in enumerate(left)]
+    steps += [(name, BAR_OFFSET + (k + 1) * BAR_PITCH) for k, name in enumerate(right)]
+    for name, step in steps:
+        bar = bars[name]
+        bar_x = centre + step
         length = snap(microns(bar[3]["l"]))  # the kit's grid, within the match tolerance
         bottom = snap(middle - length / 2)
         place("rhigh", {"w": bar[3]["w"], "l": f"{length:.3f}u"}, bar_x - 1.1, bottom)
@@ -202,22 +246,13 @@ def resistor_array(rsil, rhigh, x):
         pin(bar[2][0], bar_x, bottom - 0.28, "low")
         via(bar_x, bottom + length + 0.28, 1, 2)
         pin(bar[2][1], bar_x, bottom + length + 0.28, "high")
+    return centre + reach + 5.0
 
-    unit = RSIL_LEG
-    for group, members in groups.items():
-        positions = sorted(leg_x for leg_x, leg_group in legs if leg_group == group)
-        for device in sorted(members, key=lambda d: d[0]):
-            count = int(device[3].get("b", "0")) + 1
-            chain, positions = positions[:count], positions[count:]
-            ends = [device[2][0]] + [f"{device[0]}_{j}" for j in range(1, count)] + [device[2][1]]
-            for j, leg_x in enumerate(chain):
-                place("rsil", {"w": device[3]["w"], "l": f"{unit:g}u"}, leg_x - 0.25, 0)
-                low_net, high_net = (ends[j], ends[j + 1]) if j % 2 == 0 else (ends[j + 1], ends[j])
-                via(leg_x, -0.2, 1, 2)
-                pin(low_net, leg_x, -0.2, "low")
-                via(leg_x, unit + 0.2, 1, 2)
-                pin(high_net, leg_x, unit + 0.2, "high")
-    return centre + len(right_bars) * bar_pitch + total * leg_pitch + 5.0
+
+def mirror(name):
+    if name.startswith("r0_"):
+        return f"r0_{3 - int(name[3:])}"
+    return name[:-1] + {"a": "b", "b": "a"}[name[-1]]
 
 
 # CAPACITORS
