@@ -6,7 +6,7 @@ XMP2B NC NC VDD VDD sg13_lv_pmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * SWITCHES AND CS
 XSW1 NC PHI1 CS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 0.5 um keeps Cs within 0.02 % of NC at ss, 1.1 V
 XSW2 CS PHI2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum width, least leakage from Cs
-XCS CS VSS cap_cmim w=26.14u l=26.14u   $ 1.03 pF, smaller by the wiring that extraction adds to the node
+XCS CS VSS cap_cmim w=25.95u l=25.95u   $ 1.01 pF, half of its 31 fF of extracted wiring taken off, so the trim range suits both tt and slow_cold
 
 * FILTER
 * C_B goes to VDD, the source of MP2, so a supply step leaves its gate-source voltage in place.

@@ -78,4 +78,4 @@ The tests:
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with the kit's standard cells, KLayout with the kit's PCells (and a Python that holds the klayout module, $PYTHON_EXE), Magic and Netgen for the extraction and LVS that signoff runs, Python 3 with numpy and pytest, and make. `.ci/run` installs numpy and pytest with pip.
+The project needs `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with the kit's standard cells, KLayout with the kit's PCells (and a Python that holds the klayout module, $PYTHON_EXE), Magic and Netgen for the extraction and LVS that signoff runs, Icarus Verilog (iverilog, and ngspice's ivlng) for the divider's co-simulation in the loop bench, Python 3 with numpy and pytest, and make. `.ci/run` installs numpy and pytest with pip.

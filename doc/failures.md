@@ -45,7 +45,13 @@ A CI run on 24 December failed after 19 s (exit code 2). A test of the divider's
 
 With ngspice's second-order gear, runs that contain the synthesised divider stop with "timestep too small" at random CLK edges, in the divider block bench and in every loop run that held the divider (at 5.7 to 11 us). First-order gear (maxord=1) runs the divider bench, but a loop run with the divider then crept at about 1 us of simulated time a minute and stopped at 11 us.
 
-Fix for now: the loop, trim, supply, mismatch, startup and stability decks load CLK with 11 fF for the divider's four clock pins (2.77 fF each in the kit's typical Liberty), and only the power deck runs the netlist, at first order. The divider on the real CLK at every corner stays open on the pending list.
+Fix for now: the loop, trim, supply, mismatch, startup and stability decks load CLK with 11 fF for the divider's four clock pins (2.77 fF each in the kit's typical Liberty), and only the power deck runs the netlist, at first order. The loop bench has since moved to the co-simulated netlist (next entry).
+
+## The divider in the loop runs as co-simulated gates
+
+The loop bench now runs the synthesised netlist on the kit's Verilog cell models in Icarus through d_cosim (benches/divider_cosim.spice), with the divider's input pin load from the typical Liberty, CLK compared at 0.45 and 0.55 of the supply with hysteresis made in the wrapper, and WAKE driven through 4 kohm. This is the gate-level netlist, not transistors. ngspice cuts trtol to 1 when XSPICE devices are present, which doubled the time points of the analog loop, so the deck sets `xtrtol=7`. The loop locks with WAKE every 16 periods, one period wide, at tt (1.084447 MHz, 655 s of CPU for the two runs against 580 s without the divider), slow_cold (0.814858 MHz, 452 s against 456 s) and fast_hot (1.478911 MHz, 922 s against 828 s), signoff sim, 24 December.
+
+The transistor netlist still stops second-order runs, within 0.7 ns of a CLK edge and before any divider node moves. Bisection with a kit inverter chain on CLK (direct runs, 24 December) stopped with the reset synchroniser and ripple stages 0 to 3 (8.0 us) and ran 30 us without the tie-high cell, whose inner node sat at 0.076 V. A netlist with the tie cell removed from the RTL still stopped at 39 us, so the cause is open and the power deck keeps first order.
 
 ## Loop runs stopped at PHI1, PHI2 or the MP1 node (first configuration)
 
