@@ -77,8 +77,8 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - R2-1
      - The divider is loaded from the real CLK in no bench, so a slow CLK edge that makes the first flop miss a count, or a power deck that leaves RST_N low, passes every row.
      - Major
-     - The power deck runs the divider netlist on the real CLK at N = 4 with RST_N released, and its post script voids the run unless WAKE pulses are 16 periods apart and one period wide. The loop decks load CLK with 11 fF for the divider's four clock pins instead, because runs that hold the netlist stop with a timestep too small (see the design failures). Still open.
-     - power bench; loop-divider on signoff/pending
+     - The loop bench, at every corner, co-simulates the divider's gate-level netlist on the real CLK through d_cosim at N = 4 with RST_N released, and prints locked = 1 only when WAKE pulses are 16 periods apart and one period wide. The power deck does the same with the transistor netlist, which still does not finish within sign-off (see the design failures).
+     - loop bench at every corner; power bench, pending
    * - R2-2
      - line_pct read as the largest deviation from the 1.2 V frequency passes twice the allowed supply sensitivity.
      - Major
@@ -87,8 +87,8 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - R2-3
      - Rows that must hold on the extracted layout (f_untrimmed, f_trimmed, drift, line) can be closed on the schematic.
      - Major
-     - These rows stay pending until the loop, trim and supply decks include the kt_core netlist extracted in the same CI run.
-     - signoff/pending
+     - kt_core is drawn, and its configuration of kind analog requires zero DRC errors and an LVS match. The clock's configuration gives kt_core its layout, so every bench that holds it (loop, trim, supply, mismatch, startup and stability) simulates the netlist extracted in the same CI run.
+     - signoff/kt_core.toml, and the loop, trim and supply benches
    * - R2-4
      - NSEL pins that change with skew can load a mixed code (0111 to 1000 taken as 0000 or 1111).
      - Major
@@ -112,7 +112,7 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - RV-1
      - Centring the trim range by moving every code 2.5 % faster puts the untrimmed tt frequency at 1.09 MHz or more, against function_tt's 1.10 MHz, while extracted wiring on Cs (about 2 %) leaves slow_cold with no code low enough.
      - Major
-     - Cs drawn smaller (26.14 um square) by the wiring that extraction will add, and 116 fixed units so that Rlsb is 0.86 % of R0. On the schematic the best code at slow_cold is now 5 and f at tt and code 32 is 1.084 MHz. The extracted figures wait for the drawn core.
+     - 116 fixed units, so that Rlsb is 0.86 % of R0, and Cs drawn 25.95 um square, which takes half of its 31 fF of extracted wiring off. On the extracted core f at tt and code 32 is 1.068 MHz (signoff sim loop, 24 December). The best code at slow_cold is 5 on the schematic with Cs at 26.14 um, and its extracted figure comes from the trim search in CI.
      - trim search and loop bench at every corner; the extracted core is on signoff/pending (layout)
    * - RV-2
      - The split Cc and C_B turn a 0.1 V supply step at slow_cold and 0 C into a 20 % dip and an 80 us re-lock.
@@ -269,3 +269,15 @@ Loop at tt, earlier direct run (loop deck, 24 December)
 
 - f = 1.0645 MHz over 103 locked cycles, lock (every later period within 1 % of the final one) at 63 us after a 2 us ramp from a dead supply.
 - The loop at slow_cold (ss, wcs, 27 C, 1.2 V) settled at 98 us, leaving only 47 periods in the first window (100 to 160 us). The loop, mismatch and stability decks now run to 185 us or more with their window from 110 us.
+
+RV-1 and R2-3, the drawn core (signoff run signoff/kt_core.toml and signoff extract, 24 December)
+
+- DRC zero errors and an LVS match, and the planted layout fault (the gate stub of every long-channel MOS drawn to its source track) fails LVS.
+- Area 160,841 um2, 5,096 fF of wiring capacitance in all, of which 30.7 fF on the Cs node and 208 fF on the MP2 node.
+- The extraction holds 15 rsil and 15 rhigh devices, as the schematic does. A first drawing with every rsil unit as its own leg extracted 179 rsil devices, and a loop run on it took 3.4 times the CPU of the schematic run.
+- Our own check of LU.b and of the wide-line spacing (`make check-rules`) finds no violation.
+
+RV-3, mismatch from the nominal lock (signoff sim mismatch --samples 2, 24 December)
+
+- Both operating points converged by source stepping after gmin stepping failed, VCTRL was 0.08 and 0.13 mV from its set value 1 us into the run, and both samples were within 1 % of their own lock by 26.7 us.
+

@@ -42,15 +42,29 @@ The planted fault (swapped gates of the comparator's copy stacks) made function_
 
 ## Use
 
-The loop at the typical corner, printing its frequency:
+The loop at the typical corner, printing its frequency and the WAKE check:
 
     make loop
 
-The tests:
+The tests, which also run our own check of two kit rules on the drawn core:
 
     make test
 
-`make signoff` runs the whole sign-off; the CI run above took 90 minutes on 8 cores. `make power` runs the power deck to the end, outside sign-off, which needs over an hour of one core.
+| Target | What it does |
+|---|---|
+| `make signoff` | the whole sign-off of the clock (signoff/kuttle_tick.toml) |
+| `make core-signoff` | DRC, LVS, extraction and the V_R row of the drawn core (signoff/kt_core.toml) |
+| `make layout` | draws build/layout/kt_core.gds with the KLayout script |
+| `make check-rules` | LU.b and the wide-line spacing on the drawn core |
+| `make picture` | redraws doc/kt_core_layout.png |
+| `make power` | the power deck at tt to the end, outside sign-off, which gives it 20 minutes |
+| `make trim-dc-seeds` | the trim steps over 30 mismatch seeds |
+
+## Layout
+
+kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_core.py from the kit's PCells, with straight wires of its own in one channel below and one above the device row. MP1 and MP2 are split into halves placed ABBA. Each trim segment of two or more units is drawn as two mirrored halves about the array centre, with the one-unit segment at the centre and the four pieces of the fixed part two on each side, so a linear gradient cancels in every segment and in the fixed part. Each piece is one rsil serpentine and one rhigh bar, so the extraction holds the same devices as the schematic. The core measures 552 by 291 um.
+
+![kt_core layout](doc/kt_core_layout.png)
 
 ## Pins
 
