@@ -43,7 +43,7 @@ core-signoff: $(CORE_GDS)
 	$(SIGNOFF) run signoff/kt_core.toml
 
 # TESTS
-test: check-generated check-rules
+test: all check-generated check-rules
 	$(PYTHON) -m pytest -q tests
 
 # LOOP AT TYPICAL
