@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop power trim-dc-seeds signoff pending clean layout core-signoff check-rules picture
+.PHONY: all rtrim check-generated test loop power trim-dc-seeds crossings signoff pending clean layout core-signoff check-rules picture
 
 all: rtrim divider layout
 
@@ -60,6 +60,15 @@ trim-dc-seeds: all
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) trim_dc --samples 30 --out build/trim_dc_seeds > build/trim_dc_seeds.log
 	cat build/trim_dc_seeds.log
+
+# BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
+CROSSINGS := ss_1v1_0c,ff_1v1_70c,ss_bcs_1v1_70c,ff_wcs_1v3_0c
+
+crossings: all
+	@mkdir -p build
+	$(SIGNOFF) sim benches/crossings.toml core_dc blk_f2i blk_vco blk_nonoverlap blk_divider \
+	  --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
 
 # SIGN-OFF
 signoff: all

@@ -46,7 +46,8 @@ RN3 N3 0 1k
 RN2 VDIV N2 1k
 RN1 N1 0 1k
 RN0 N0 0 1k
-VRST PR 0 PULSE(0 {vdd} 2u 20n 20n 1 2)
+* RST_N is released at 0.3 us, so that three WAKE pulses come by 47 us at tt and 50 periods follow 2 us.
+VRST PR 0 PULSE(0 {vdd} 0.3u 20n 20n 1 2)
 RRST PR RSTN 1k
 
 * NOMINAL LOCK AT TT, AS IN THE MISMATCH DECK
@@ -55,7 +56,7 @@ RRST PR RSTN 1k
 
 .control
 save v(clk) v(wake) i(VBC) i(VCMP) i(VRING) i(VREST) i(VNOV) i(VSU) i(VDIV)
-tran 20n 60u
+tran 20n 52u
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(clk) v(wake)

@@ -281,3 +281,63 @@ RV-3, mismatch from the nominal lock (signoff sim mismatch --samples 2, 24 Decem
 
 - Both operating points converged by source stepping after gmin stepping failed, VCTRL was 0.08 and 0.13 mV from its set value 1 us into the run, and both samples were within 1 % of their own lock by 26.7 us.
 
+
+Crossings (signoff sim benches/crossings.toml, 24 December; `make crossings` runs the same benches, the divider in its committed first-order form)
+
+Each block's shortest bench ran once at four crossings: ss_1v1_0c (ss, wcs passives, 1.1 V, 0 C), ff_1v1_70c (ff, bcs passives, 1.1 V, 70 C), ss_bcs_1v1_70c (ss with bcs passives, 1.1 V, 70 C) and ff_wcs_1v3_0c (ff with wcs passives, 1.3 V, 0 C). Each process sits at its own corner's supply in the last two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_1v1_0c
+     - ff_1v1_70c
+     - ss_bcs_1v1_70c
+     - ff_wcs_1v3_0c
+   * - core_dc, V_R at code 32 (kt_core row 0.35 to 0.65 V)
+     - 0.412 V
+     - 0.434 V
+     - 0.361 V
+     - 0.642 V
+   * - core_dc, kt_core supply current
+     - 0.473 uA
+     - 0.755 uA
+     - 0.628 uA
+     - 0.739 uA
+   * - blk_f2i, Cs short of the MP2 node at the end of PHI1
+     - 0.152 %
+     - 0.100 %
+     - 0.120 %
+     - 0.100 %
+   * - blk_f2i, switch leakage with PHI1 / PHI2 held high
+     - 0.011 / 0.009 nA
+     - 0.252 / 0.402 nA
+     - 0.013 / 0.015 nA
+     - 0.023 / 0.032 nA
+   * - blk_vco, VCTRL at 1 MHz
+     - 0.530 V
+     - 0.660 V
+     - 0.544 V
+     - 0.820 V
+   * - blk_vco, highest frequency
+     - 2.86 MHz
+     - 2.14 MHz
+     - 2.27 MHz
+     - 2.96 MHz
+   * - blk_vco, first CLK edge after power-up
+     - 16.4 us
+     - 12.8 us
+     - 23.2 us
+     - 13.6 us
+   * - blk_nonoverlap, gaps PHI1 to PHI2 / PHI2 to PHI1
+     - 4.79 / 4.79 ns
+     - 4.64 / 4.61 ns
+     - 5.95 / 5.94 ns
+     - 3.06 / 3.02 ns
+   * - blk_divider with 10 fF on each input pin, second order
+     - stopped at 34.5 us
+     - stopped at 4.0 us
+     - stopped at 31.5 us
+     - 16 periods, 1 period wide, 0.473 uW
+
+Every analog block works at every crossing: the VCO covers 1 MHz and reaches at least 2.1 MHz, and V_R stays inside its row, though within 0.011 V of the lower limit with bcs passives on slow transistors and within 0.008 V of the upper one with wcs passives on fast transistors. The divider runs were made with a trial deck (10 fF on each input pin, second-order gear) that is not committed; they stopped with "timestep too small" at three crossings as the block bench does at the sign-off corners (design failures, "The divider netlist stops second-order runs"), and stand under crossings and convergence on the pending list. The start-up bench, the only bench of kt_startup, is a whole-loop run and was not run at the crossings.

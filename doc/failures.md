@@ -47,6 +47,14 @@ With ngspice's second-order gear, runs that contain the synthesised divider stop
 
 Fix for now: the loop, trim, supply, mismatch, startup and stability decks load CLK with 11 fF for the divider's four clock pins (2.77 fF each in the kit's typical Liberty), and only the power deck runs the netlist, at first order. The loop bench has since moved to the co-simulated netlist (next entry).
 
+Runs of 24 December, later (direct runs of the divider alone on a 1 MHz PULSE clock through 4 kohm and 20 fF, tt, sign-off options):
+
+- The committed block bench, at first order, stopped at 41.5 us (node nsel3), and at second order at 26.0 us (node clk); both at CLK edges.
+- With 10 fF on RST_N and each NSEL pin, two direct runs at tt (RST_N released at 3.2 and 3.7 us) ran the 53 us to the end, and one with 2 fF stopped at 36.5 us. The same 10 fF deck under signoff sim then stopped at tt (24.0 us), slow_cold (34.5 us) and fast_hot (36.5 us), and at three of the four crossings (design review, crossings), each at a CLK edge with the node clk or nsel3 named. Pin capacitance is therefore not the fix, and the bench keeps its first-order form.
+- The whole netlist started from an operating point, not from `uic`, with the step held to 1 ns, ran 20 us at second order without a stop (425 s of CPU under load).
+
+The cause is still open.
+
 ## The divider in the loop runs as co-simulated gates
 
 The loop bench now runs the synthesised netlist on the kit's Verilog cell models in Icarus through d_cosim (benches/divider_cosim.spice), with the divider's input pin load from the typical Liberty, CLK compared at 0.45 and 0.55 of the supply with hysteresis made in the wrapper, and WAKE driven through 4 kohm. This is the gate-level netlist, not transistors. ngspice cuts trtol to 1 when XSPICE devices are present, which doubled the time points of the analog loop, so the deck sets `xtrtol=7`. The loop locks with WAKE every 16 periods, one period wide, at tt (1.084447 MHz, 655 s of CPU for the two runs against 580 s without the divider), slow_cold (0.814858 MHz, 452 s against 456 s) and fast_hot (1.478911 MHz, 922 s against 828 s), signoff sim, 24 December.
@@ -68,6 +76,10 @@ Not fixed yet. The VCO alone, with VCTRL held at 0.62 V (fast_hot process, 27 C,
 With the divider netlist at first order, the power deck runs at about 62 s of one core per us at tt (10 us run, default trtol) and 28 s per us with trtol 30, so its 150 us need over an hour even then. The decks started from stated lock voltages were tried to shorten it: with the supplies on at t = 0 the initial time point failed at the array, with a 50 ns supply ramp the split Cc and C_B carried VCTRL far from lock (the loop went down to 0.18 MHz), and with an operating point every stepping method failed and the transient start took over 17 minutes for 3 us.
 
 For now sign-off gives the deck 20 minutes and the power row stands pending; `make power` runs it to the end. A shorter path is to make the divider cheaper to simulate at second order, which needs the cause of its stops, not found yet.
+
+The cost is the divider's size at every time point of the loop, not its stops. Three direct runs of 6 us on an ideal clock (24 December) took the same 7,100 time points and 16,000 iterations each, and 112 s for the whole netlist (about 7 ms an iteration for its 72 cells), 46 s without the NSEL and code registers, and 26 s without stages 4 to 9 as well. The loop alone makes about 3,600 iterations a us (185 us runs at tt, "Cost of a loop run"), so any run that holds the divider as transistors costs roughly 25 s of one core per us before the loop's own cost.
+
+Attempt of 24 December: RST_N released at 0.3 us, so that three WAKE pulses come by 47 us at tt, a 52 us run with the lock window from 2 us, 30 minutes in sign-off (the most a run may have), and the bench listed first so that it starts first. Run at tt with signoff sim while the CI run took the other cores, it had not finished after 30 minutes, so the row still has no figure.
 
 ## Supply windows fell inside the lock at slow_cold and 70 C
 
