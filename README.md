@@ -20,25 +20,24 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-From signoff's spec/table.md of the CI run of 24 December (`.ci/run` on a clean clone of the commit that replaced the non-overlap delay and merged the resistor array; 5403 s of wall time on 8 cores, verdict SIGNOFF OPEN). Every figure is from the schematic; no layout is drawn or extracted yet. Rows without a figure stand in signoff/pending with their reasons.
+From signoff's spec/table.md and spec/values.csv of the CI run of 24 December (`.ci/run` on a clean clone of the commit that builds everything before the tests; 7228 s of wall time on 8 cores, with other runs of ours on the machine). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run; the VCO, the non-overlap generator and the start-up aid from their schematics, and the divider as its gate-level netlist co-simulated in Icarus, except in the power deck. That run ended SIGNOFF FAIL for one reason: the planted comparator fault was not caught, because it patched the schematic of a cell that the loop now simulates from its layout; the fault now redraws the layout first. Rows that are missed or have no figure stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f_untrimmed | 0.75 to 1.25 MHz | 1.4678 MHz (0.8050 to 1.4678) | fast_hot process, 27 C, 1.2 V | missed at fast_hot, pending |
-| f_trimmed | at most 0.6 % | none (0.037 % at tt, 0.231 % at slow_cold) | fast_hot | not measured: the fast_hot trim run stopped, pending |
-| drift | at most 1 % | none (0.287 % at tt, 0.688 % at slow_cold) | fast_hot | not measured, pending |
-| line | at most 0.4 % | 0.067 % (0.013 to 0.067) | fast_hot, 0 C | met on the schematic |
-| mismatch | sigma/mean at most 1.5 % | none (0.336 % over the 29 samples that ran) | tt | not measured: sample 14 stopped, pending |
-| startup | at most 150 us | 131.6 us (75.4 to 131.6) | slow_cold | met on the schematic |
-| power | at most 6 uW | none | tt | not measured: the deck did not finish in its 20 minutes, pending |
-| trim_step | at most 0.9 % | 0.807 % (0.797 to 0.807) | fast_hot | met on the schematic |
-| drift_typical (stretch) | at most 0.4 % | 0.287 % | tt | met on the schematic |
-| function_tt | 0.90 to 1.10 MHz | 1.0631 MHz | tt | met on the schematic |
-| function_corners | locked | locked at every corner | all three | met on the schematic |
-| stability | at most 20 % | 19.5 % (7.5 to 19.5) | slow_cold | met on the schematic |
+| f_untrimmed | 0.75 to 1.25 MHz | 1.471 MHz (0.809 at slow_cold, 1.068 at tt) | fast_hot process, 27 C, 1.2 V | missed at fast_hot, pending |
+| f_trimmed | at most 0.6 % | 21.7 % at code 63 (0.043 % at tt, code 42; 0.126 % at slow_cold, code 4) | fast_hot | missed at fast_hot, pending |
+| drift | at most 1 % | 1.252 % (0.265 % at tt, 0.658 % at slow_cold) | fast_hot | missed at fast_hot, pending |
+| line | at most 0.4 % | 0.135 % (0.015 to 0.135, nine runs) | slow_cold, 0 C | met |
+| mismatch | sigma/mean at most 1.5 % | 0.445 %, 30 of 30 samples | tt | met |
+| startup | at most 150 us | 113.3 us (77.3 to 113.3) | slow_cold | met |
+| power | at most 6 uW | none | tt | not measured: the deck with the divider as transistors does not finish in sign-off, pending |
+| trim_step | at most 0.9 % | 0.870 % (0.859 to 0.870) | fast_hot | met |
+| drift_typical (stretch) | at most 0.4 % | 0.265 % | tt | met |
+| function_tt | 0.90 to 1.10 MHz | 1.068 MHz | tt | met |
+| function_corners | locked, WAKE every 16 periods | locked at every corner | all three | met |
+| stability | at most 20 % | 10.9 % (4.1 to 10.9) | slow_cold | met |
+| supply_step (own row) | at most 25 us | 58.4 us | slow_cold, 0 C | missed, pending |
 | model_agreement, divider rows | | none | | not built yet, pending |
-
-The planted fault (swapped gates of the comparator's copy stacks) made function_tt fail in the same run.
 
 ## Use
 
@@ -57,7 +56,7 @@ The tests, which also run our own check of two kit rules on the drawn core:
 | `make layout` | draws build/layout/kt_core.gds with the KLayout script |
 | `make check-rules` | LU.b and the wide-line spacing on the drawn core |
 | `make picture` | redraws doc/kt_core_layout.png |
-| `make power` | the power deck at tt to the end, outside sign-off, which gives it 30 minutes |
+| `make power` | the power deck at tt to the end, outside sign-off, which gives it 20 minutes |
 | `make trim-dc-seeds` | the trim steps over 30 mismatch seeds |
 | `make crossings` | each block's bench at four crossings of process, supply, temperature and passives (benches/crossings.toml) |
 

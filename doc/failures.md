@@ -79,7 +79,7 @@ For now sign-off gives the deck 20 minutes and the power row stands pending; `ma
 
 The cost is the divider's size at every time point of the loop, not its stops. Three direct runs of 6 us on an ideal clock (24 December) took the same 7,100 time points and 16,000 iterations each, and 112 s for the whole netlist (about 7 ms an iteration for its 72 cells), 46 s without the NSEL and code registers, and 26 s without stages 4 to 9 as well. The loop alone makes about 3,600 iterations a us (185 us runs at tt, "Cost of a loop run"), so any run that holds the divider as transistors costs roughly 25 s of one core per us before the loop's own cost.
 
-Attempt of 24 December: RST_N released at 0.3 us, so that three WAKE pulses come by 47 us at tt, a 52 us run with the lock window from 2 us, 30 minutes in sign-off (the most a run may have), and the bench listed first so that it starts first. Run at tt with signoff sim while the CI run took the other cores, it had not finished after 30 minutes, so the row still has no figure.
+Attempt of 24 December: RST_N released at 0.3 us, so that three WAKE pulses come by 47 us at tt, a 52 us run with the lock window from 2 us, and the bench listed first so that it starts first. Run at tt with signoff sim while a CI run took the other cores, it had not finished after 30 minutes, and `make power` reached 41 us after 55 minutes of CPU, about 80 s of one core per us. Sign-off keeps its 20 minutes for the deck, and the row still has no figure there.
 
 ## Supply windows fell inside the lock at slow_cold and 70 C
 
@@ -127,5 +127,8 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 - Attempt 2: the restorer candidates above, none of which ran cheaper without stopping.
 - Attempt 3: the drawn kt_core in the loop. Magic's extraction holds the 179 rsil legs that the layout script draws one by one, and 3,297 capacitors, and a loop run at tt took about 950 s of one core (signoff sim loop, 24 December, Cs of 25.95 um), 3.4 times the schematic run. The loop benches keep the schematic until the array is drawn as the schematic's merged pieces.
 
-The budget is still missed, and the row stands under runtime on the pending list.
+The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
+## The planted comparator fault went uncaught on the extracted core
+
+In the CI run of 24 December the planted fault (tests/faults/swapped_copy_gates.patch, the gates of the comparator's two copy stacks swapped) left function_tt passing, so that run ended SIGNOFF FAIL. The patch edits spice/kt_comparator.spice, but the loop bench now simulates kt_core from its extracted layout, which the patch did not touch. The layout script reads the schematic netlists, so the fault now names `build = "make all"`, which redraws kt_core from the patched netlist before the row runs.
