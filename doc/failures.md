@@ -89,6 +89,15 @@ In the sign-off run of 24 December the supply deck at slow_cold and 70 C was voi
 
 Attempt 1 (sign-off run and trim search of 24 December, schematic): f_untrimmed is 1.468 MHz at fast_hot process, 27 C and 1.2 V, against 0.75 to 1.25 MHz, and the trim search there reaches only 1.227 MHz at code 63, a 22.7 % error against 0.6 %. Both passives sit at their bcs corner at once, so R(32)·Cs is about 0.68 us against 0.94 us at tt; a 6-bit trim of 0.8 % steps covers about 50 %. At tt the search gives 0.037 % (code 42) and at slow_cold 0.23 % (code 1).
 
+On the extracted core (CI run of 24 December) the figures are 1.471 MHz untrimmed and 1.2169 MHz at code 63 (21.7 %), with 0.043 % at tt (code 42) and 0.126 % at slow_cold (code 4).
+
+Analysis from the kit's corner sheet resistances (cornerRES.lib and cornerCAP.lib as installed, read on 24 December; no run): rsil goes from 6.02 to 7.98 ohm/sq (0.86 to 1.14 of typical), rhigh from 1020 to 1700 ohm/sq (0.75 to 1.25), and the MIM capacitance from 0.9 to 1.1. With the temperature slopes of the kit (rsil +3100 ppm/K, rhigh -2300 ppm/K), the mix that cancels them takes about 43 % of R in rsil, so R moves from 0.80 to 1.20 of typical and R·Cs from 0.72 to 1.32. That alone is a ratio of 1.83 between slow_cold and fast_hot; the loops measured 0.809 and 1.471 MHz, 1.82. Two bounds follow:
+
+- f_untrimmed: 0.75 to 1.25 MHz allows a ratio of 1.67, so no choice of R(32)·Cs meets the row at both corners while R is the specification's composite of rsil and rhigh at that mix.
+- f_trimmed: to reach 1 MHz at both corners the trim must span at least 1.82 in R. With each step at most 0.9 % (trim_step), 63 steps span at most 1.009^63 = 1.76 even if every step were the largest, and the linear array spans 1 + 63 x 0.0087 = 1.55.
+
+The next attempts therefore need the corners of R·Cs closer together, for example a mix that moves part of rhigh's share to rsil and takes back the slope elsewhere, and these bounds are what attempts 2 and 3 have to beat.
+
 ## Recovery after a 0.1 V supply step (supply_step)
 
 The project's own row asks for f within 1 % of its new plateau 25 us after the start of a 0.1 V step with a 10 us ramp, at slow_cold and 0 C. Saving VDD - VCTRL through the step to 1.1 V showed it held at 0.5555 V by Cc, as intended, while f rose from 0.815 to 0.953 MHz (17 %) over the ramp. At a held gate-source voltage of its control device, the ring runs faster on the lower supply, and the loop then needs about three of its time constants to pull f back. A second, slower bump follows 10 to 20 us after the ramp.
