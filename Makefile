@@ -50,10 +50,9 @@ test: all check-generated check-rules
 loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# POWER AT TYPICAL, TO THE END
-# The power deck needs over an hour of one core, longer than sign-off gives it.
+# POWER AT TYPICAL
 power: all
-	$(PYTHON) benches/direct.py power build/power
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 # TRIM STEPS OVER 30 MISMATCH SEEDS, EVERY CORNER
 trim-dc-seeds: all
@@ -66,7 +65,7 @@ CROSSINGS := ss_1v1_0c,ff_1v1_70c,ss_bcs_1v1_70c,ff_wcs_1v3_0c
 
 crossings: all
 	@mkdir -p build
-	$(SIGNOFF) sim benches/crossings.toml core_dc blk_f2i blk_vco blk_nonoverlap blk_divider \
+	$(SIGNOFF) sim benches/crossings.toml core_dc blk_f2i blk_vco blk_nonoverlap blk_divider startup \
 	  --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
 

@@ -77,8 +77,8 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - R2-1
      - The divider is loaded from the real CLK in no bench, so a slow CLK edge that makes the first flop miss a count, or a power deck that leaves RST_N low, passes every row.
      - Major
-     - The loop bench, at every corner, co-simulates the divider's gate-level netlist on the real CLK through d_cosim at N = 4 with RST_N released, and prints locked = 1 only when WAKE pulses are 16 periods apart and one period wide. The power deck does the same with the transistor netlist, which still does not finish within sign-off (see the design failures).
-     - loop bench at every corner; power bench, pending
+     - The loop bench, at every corner, co-simulates the divider's gate-level netlist on the real CLK through d_cosim at N = 4 with RST_N released, and prints locked = 1 only when WAKE pulses are 16 periods apart and one period wide. The power bench holds RST_N released and N = 4 too, and counts its figures only when WAKE comes every 16 periods, one period wide, both in its first run (the co-simulated netlist on the loop's CLK) and in its second (the transistor netlist on that CLK, replayed).
+     - loop bench at every corner; power bench at tt (benches/power.py)
    * - R2-2
      - line_pct read as the largest deviation from the 1.2 V frequency passes twice the allowed supply sensitivity.
      - Major
@@ -231,7 +231,7 @@ The same deck at slow_cold returned 15.7 and 10.5 nA, which no leakage path at 0
 DR-5, CPU time
 
 - 185 us loop runs, the committed loop deck with the sign-off options (second-order gear, reltol 1e-4, a 1e12 ohm shunt, chgtol 1e-15), after the new non-overlap generator and the merged array (direct runs, 24 December): 302 s of one core at tt, 209 s at slow_cold process at 27 C and 1.2 V, 196 s at slow_cold, 432 s at fast_hot process at 27 C and 1.2 V, and 426 s at fast_hot. That is 106 to 233 s per 100 us against the budget of 60 s, still over by a factor of 1.8 to 3.9. Before these changes the same deck took 497 s at tt.
-- The power deck with the divider at first order runs at about 28 s per us (see the design failures), and sign-off gives it 20 minutes, so its row has no figure in CI.
+- The power deck with the divider at first order ran at about 28 s per us (see the design failures), too long for sign-off. The power bench now runs the loop with the divider co-simulated, then the divider's transistors alone on the loop's CLK: 717 s of one core at tt, 2.2496 uW (signoff sim, 25 December, with other runs of ours on the machine).
 - The whole CI run (`.ci/run` on a clean clone, 24 December) took 5403 s of wall time on 8 cores: under the 120-minute limit, three times the 30-minute aim. The supply deck (9 runs of 620 us), the 30 mismatch samples and the trim search (8 loop runs a corner) make most of it.
 
 Loop at tt (signoff sim loop --corner tt, 24 December)
@@ -282,7 +282,7 @@ RV-3, mismatch from the nominal lock (signoff sim mismatch --samples 2, 24 Decem
 - Both operating points converged by source stepping after gmin stepping failed, VCTRL was 0.08 and 0.13 mV from its set value 1 us into the run, and both samples were within 1 % of their own lock by 26.7 us.
 
 
-Crossings (signoff sim benches/crossings.toml, 24 December; `make crossings` runs the same benches, the divider in its committed first-order form)
+Crossings (signoff sim benches/crossings.toml, 24 December, and the divider and start-up benches on 25 December; `make crossings` runs the same benches)
 
 Each block's shortest bench ran once at four crossings: ss_1v1_0c (ss, wcs passives, 1.1 V, 0 C), ff_1v1_70c (ff, bcs passives, 1.1 V, 70 C), ss_bcs_1v1_70c (ss with bcs passives, 1.1 V, 70 C) and ff_wcs_1v3_0c (ff with wcs passives, 1.3 V, 0 C). Each process sits at its own corner's supply in the last two.
 
@@ -334,10 +334,15 @@ Each block's shortest bench ran once at four crossings: ss_1v1_0c (ss, wcs passi
      - 4.64 / 4.61 ns
      - 5.95 / 5.94 ns
      - 3.06 / 3.02 ns
-   * - blk_divider with 10 fF on each input pin, second order
-     - stopped at 34.5 us
-     - stopped at 4.0 us
-     - stopped at 31.5 us
-     - 16 periods, 1 period wide, 0.473 uW
+   * - blk_divider, from its operating point, step held to 10 ns (signoff sim, 25 December)
+     - 16 periods, 1 period wide, 0.169 uW
+     - 16 periods, 1 period wide, 0.710 uW
+     - 16 periods, 1 period wide, 0.180 uW
+     - 16 periods, 1 period wide, 0.474 uW
+   * - startup, settling within 1 % from a dead supply (limit 150 us; signoff sim, 25 December, kt_core schematic)
+     - 112.3 us
+     - 125.6 us
+     - 114.4 us
+     - 88.6 us
 
-Every analog block works at every crossing: the VCO covers 1 MHz and reaches at least 2.1 MHz, and V_R stays inside its row, though within 0.011 V of the lower limit with bcs passives on slow transistors and within 0.008 V of the upper one with wcs passives on fast transistors. The divider runs were made with a trial deck (10 fF on each input pin, second-order gear) that is not committed; they stopped with "timestep too small" at three crossings as the block bench does at the sign-off corners (design failures, "The divider netlist stops second-order runs"), and stand under crossings and convergence on the pending list. The start-up bench, the only bench of kt_startup, is a whole-loop run and was not run at the crossings.
+Every analog block works at every crossing: the VCO covers 1 MHz and reaches at least 2.1 MHz, and V_R stays inside its row, though within 0.011 V of the lower limit with bcs passives on slow transistors and within 0.008 V of the upper one with wcs passives on fast transistors. The first divider runs at the crossings (24 December) used a trial deck with 10 fF on each input pin at second order, and stopped with "timestep too small" at ss_1v1_0c (34.5 us), ff_1v1_70c (4.0 us) and ss_bcs_1v1_70c (31.5 us). The committed block bench, which starts from its operating point and holds its step to 10 ns, ran to the end at all four (design failures, "The divider netlist stops second-order runs"); the cause of the stops stands under convergence on the pending list. The start-up bench, the only bench of kt_startup, is a whole-loop run; it settled within the 150 us row at every crossing, slowest fast and hot at low supply (125.6 us).

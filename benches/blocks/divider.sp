@@ -1,10 +1,11 @@
 kuttle-tick wake-up divider, interval, pulse width and supply power at N = 4
 .include build/divider/kt_divider.spice
 
-* Gear is held to first order. At second order the run stops with "timestep
-* too small" a fraction of a ns into some CLK edge, at random edges, in this
-* netlist with these models.
-.option maxord=1
+* The run starts from the operating point, with RST_N low, so that every flop
+* starts from its reset state. The step is held to 10 ns. With 50 ns steps the
+* run stopped with "timestep too small" on the first step after the breakpoint
+* where a CLK edge starts, at slow_cold and at three crossings; with 10 ns it
+* ran to the end at every corner and crossing (record of design failures).
 
 * SUPPLIES
 * The divider has its own source, so that its current is read alone.
@@ -30,13 +31,10 @@ rsel0 nsel0 0 10k
 xdut clk rst_n nsel3 nsel2 nsel1 nsel0 wake dut_vdd 0 kt_divider
 cwake wake 0 10f
 
-* Every node starts at 0 V, with the supplies on from the first step.
-.ic v(clk)=0 v(rst_n)=0 v(wake)=0
-
 .control
 set num_threads=1
 save v(wake) i(vdut)
-tran 1n 53u 0 50n uic
+tran 1n 53u 0 10n
 
 let supply = @vdut[dc]
 let half = supply / 2

@@ -1,12 +1,10 @@
-kuttle-tick power: whole circuit with the divider, one supply source a block, from the nominal lock
+kuttle-tick power, first run: kt_core's blocks on one supply each, from the nominal lock
 
-.include build/divider/kt_divider.spice
-
-* The divider netlist stops second-order gear with a timestep too small at random CLK edges,
-* so this deck runs first order. A truncation tolerance of 30 (trtol, default 7) takes 2.2 times
-* fewer CPU seconds at first order (10 us runs at tt, 24 December); the figures are averages of
-* supply current over whole WAKE intervals, which do not hang on the edge timing.
-.option maxord=1 trtol=30
+* The divider here is its gate-level netlist, co-simulated, with its pin capacitance on CLK, so
+* that the restorer drives the load that it drives in the product. The divider's own supply
+* current comes from the second run (benches/power_divider.sp), whose transistor netlist is
+* clocked by the CLK that this run writes out. benches/power.py runs both and adds them up.
+.include benches/divider_cosim.spice
 
 * ONE SUPPLY A BLOCK
 VBC VBC 0 {vdd}
@@ -46,46 +44,50 @@ RN3 N3 0 1k
 RN2 VDIV N2 1k
 RN1 N1 0 1k
 RN0 N0 0 1k
-* RST_N is released at 0.3 us, so that three WAKE pulses come by 47 us at tt and 50 periods follow 2 us.
+* RST_N is released at 0.3 us.
 VRST PR 0 PULSE(0 {vdd} 0.3u 20n 20n 1 2)
 RRST PR RSTN 1k
 
-* NOMINAL LOCK AT TT, AS IN THE MISMATCH DECK
-* The operating point holds these nodes and solves the rest, the divider's included, with RST_N low.
-.ic v(vctrl)=0.67279 v(nr)=0.49664 v(nc)=0.49738 v(xvco.a6)=0 v(xsu.p)=0
+* NOMINAL LOCK OF THIS DECK AT TT
+* The operating point holds these nodes and solves the rest with RST_N low. The values are this
+* deck's averages from 60 to 70 us of a 70 us run at tt (25 December). The ring and the converter
+* start from a static state all the same, and the loop needs about 40 us to settle from it, so the
+* figures come after 50 us.
+.ic v(vctrl)=0.67112 v(nr)=0.49663 v(nc)=0.49743 v(xvco.a6)=0 v(xsu.p)=0
 
 .control
-save v(clk) v(wake) i(VBC) i(VCMP) i(VRING) i(VREST) i(VNOV) i(VSU) i(VDIV)
-tran 20n 52u
+* As in the loop deck: the bridges hold no charge, so the default truncation tolerance is kept.
+set xtrtol=7
+save v(clk) v(wake) i(VBC) i(VCMP) i(VRING) i(VREST) i(VNOV) i(VSU)
+tran 20n 100u
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat v(clk) v(wake)
-* TWO WHOLE WAKE INTERVALS
-meas tran wake1 when v(WAKE)=0.6 rise=1
-meas tran wake3 when v(WAKE)=0.6 rise=3
-meas tran vs find v(VBC) at=$&wake1
+wrdata core.dat v(clk) v(wake)
+* TWO WHOLE WAKE INTERVALS AFTER 50 US
+* A failed meas leaves its vector undefined, so no figure is printed from it.
+meas tran wake1 when v(WAKE)=0.6 rise=1 td=50u
+meas tran wake3 when v(WAKE)=0.6 rise=3 td=50u
+* The supply node is not saved, so its value is read from the source.
+let vs = @VBC[dc]
 meas tran ibc avg i(VBC) from=$&wake1 to=$&wake3
 meas tran icmp avg i(VCMP) from=$&wake1 to=$&wake3
 meas tran iring avg i(VRING) from=$&wake1 to=$&wake3
 meas tran irest avg i(VREST) from=$&wake1 to=$&wake3
 meas tran inov avg i(VNOV) from=$&wake1 to=$&wake3
 meas tran isu avg i(VSU) from=$&wake1 to=$&wake3
-meas tran idiv avg i(VDIV) from=$&wake1 to=$&wake3
 let p_bias_converter_uw = -1e6 * vs * ibc
 let p_comparator_uw = -1e6 * vs * icmp
 let p_ring_uw = -1e6 * vs * iring
 let p_restorer_uw = -1e6 * vs * irest
 let p_nonoverlap_uw = -1e6 * vs * inov
 let p_startup_uw = -1e6 * vs * isu
-let p_divider_uw = -1e6 * vs * idiv
-let power_uw = p_bias_converter_uw + p_comparator_uw + p_ring_uw + p_restorer_uw + p_nonoverlap_uw + p_startup_uw + p_divider_uw
-echo "power_uw = $&power_uw"
+echo "wake1_s = $&wake1"
+echo "wake3_s = $&wake3"
 echo "p_bias_converter_uw = $&p_bias_converter_uw"
 echo "p_comparator_uw = $&p_comparator_uw"
 echo "p_ring_uw = $&p_ring_uw"
 echo "p_restorer_uw = $&p_restorer_uw"
 echo "p_nonoverlap_uw = $&p_nonoverlap_uw"
 echo "p_startup_uw = $&p_startup_uw"
-echo "p_divider_uw = $&p_divider_uw"
 .endc
 .end

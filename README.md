@@ -56,7 +56,7 @@ The tests, which also run our own check of two kit rules on the drawn core:
 | `make layout` | draws build/layout/kt_core.gds with the KLayout script |
 | `make check-rules` | LU.b and the wide-line spacing on the drawn core |
 | `make picture` | redraws doc/kt_core_layout.png |
-| `make power` | the power deck at tt to the end, outside sign-off, which gives it 20 minutes |
+| `make power` | the power bench at tt, with a figure for each block's supply |
 | `make trim-dc-seeds` | the trim steps over 30 mismatch seeds |
 | `make crossings` | each block's bench at four crossings of process, supply, temperature and passives (benches/crossings.toml) |
 

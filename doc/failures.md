@@ -53,7 +53,13 @@ Runs of 24 December, later (direct runs of the divider alone on a 1 MHz PULSE cl
 - With 10 fF on RST_N and each NSEL pin, two direct runs at tt (RST_N released at 3.2 and 3.7 us) ran the 53 us to the end, and one with 2 fF stopped at 36.5 us. The same 10 fF deck under signoff sim then stopped at tt (24.0 us), slow_cold (34.5 us) and fast_hot (36.5 us), and at three of the four crossings (design review, crossings), each at a CLK edge with the node clk or nsel3 named. Pin capacitance is therefore not the fix, and the bench keeps its first-order form.
 - The whole netlist started from an operating point, not from `uic`, with the step held to 1 ns, ran 20 us at second order without a stop (425 s of CPU under load).
 
-The cause is still open.
+Runs of 25 December (tt unless named, sign-off options, PULSE clock):
+
+- From `uic`, second order stopped at 26.0006 us with the node clk named, 0.6 ns into a falling CLK edge, after 6,006 accepted time points, 2,115 rejected and 7.4 Newton iterations a time point; the last time point alone took 1,212 iterations as the step was cut to 6e-20 s. Saving every node through the stop showed nothing out of the ordinary: CLK at 0.916 V, the clock inverters of the four flops on CLK just starting to switch, no node beyond the rails.
+- The same deck from the operating point (RST_N low, no `uic`) ran the 53 us at tt. Under signoff sim that form still stopped at slow_cold (34.5 us), at ss_1v1_0c (34.5 us), at ss_bcs_1v1_70c (36.0 us) and at ff_wcs_1v3_0c (36.5 us), each on the first step after the breakpoint at the start of a CLK edge, so the start was not the cause.
+- At slow_cold, one change at a time: with 100 Newton iterations a time point (itl4, default 10) it stopped at the same 34.5 us; without the tie-high cell at 44.5 us; with reltol 1e-3 at 12.5 us; with trapezoidal integration at 41.5 us (node nsel3); with 100 fF on CLK at 46.5 us; and with the step held to 10 ns (instead of 50 ns) it ran to the end.
+
+So the stop comes on the step that leaves a CLK breakpoint after a long step, and it fails at every step size and iteration count, which points at the state carried into that step rather than at a node of the netlist. The cause is not found. Fix for the block bench: it starts from the operating point and holds its step to 10 ns, and ran to the end with WAKE every 16 periods, one period wide, at tt, slow_cold and fast_hot and at the four crossings (signoff sim, 25 December; 0.262, 0.169 and 1.129 uW at the corners). The power bench's divider run holds its step to 10 ns as well. The question stays open under convergence on the pending list.
 
 ## The divider in the loop runs as co-simulated gates
 
@@ -80,6 +86,10 @@ For now sign-off gives the deck 20 minutes and the power row stands pending; `ma
 The cost is the divider's size at every time point of the loop, not its stops. Three direct runs of 6 us on an ideal clock (24 December) took the same 7,100 time points and 16,000 iterations each, and 112 s for the whole netlist (about 7 ms an iteration for its 72 cells), 46 s without the NSEL and code registers, and 26 s without stages 4 to 9 as well. The loop alone makes about 3,600 iterations a us (185 us runs at tt, "Cost of a loop run"), so any run that holds the divider as transistors costs roughly 25 s of one core per us before the loop's own cost.
 
 Attempt of 24 December: RST_N released at 0.3 us, so that three WAKE pulses come by 47 us at tt, a 52 us run with the lock window from 2 us, and the bench listed first so that it starts first. Run at tt with signoff sim while a CI run took the other cores, it had not finished after 30 minutes, and `make power` reached 41 us after 55 minutes of CPU, about 80 s of one core per us. Sign-off keeps its 20 minutes for the deck, and the row still has no figure there.
+
+`make power` then ran the 52 us to the end, but printed no figure: the deck read the supply as `v(VBC)`, a node that it did not save. Its currents, averaged by hand between the first and third WAKE rises, came to about 2.29 uW, 0.262 uW of it in the divider. Its lock check also failed, with a period 2.49 % from the window mean: from the mismatch deck's lock voltages, the loop of this deck (schematic blocks with wire estimates) dips to 1.059 MHz and settles at 1.104 MHz only about 35 us into the run.
+
+Fix (25 December): the power bench is now two ngspice runs, made by benches/power.py as a command bench of sign-off. The first (benches/power_core.sp) holds kt_core's blocks on their own supplies with the divider's gate-level netlist co-simulated, as in the loop bench, with its pin capacitance on CLK; it runs 100 us from this deck's own lock voltages, and averages over two whole WAKE intervals after 50 us. The second (benches/power_divider.sp) holds the divider's transistor netlist at second order with the step held to 10 ns, started from its operating point with RST_N low, and clocked by the first run's CLK from 46 us on, replayed through an ideal source as 3,686 points within 1 mV of its samples. The divider loads CLK only through its pins, which the first run holds, so the two runs' supply currents add. Both runs must show WAKE every 16 periods, one period wide, and the first a lock within 1 % over the 50 periods after 50 us. signoff sim at tt (25 December, with four other runs of ours on the machine): 2.2496 uW in 717 s of one core, 186 s for the first run and 529 s for the second; 1.3241 uW in the bias and converter, 0.3244 comparator, 0.1163 ring, 0.1029 restorer, 0.1245 non-overlap generator, 0.0001 start-up aid and 0.2573 divider, at 1.1005 MHz. An earlier run with a 20 ns step limit in the second run gave the same figures to 0.0001 uW. `make power` now runs this bench, and benches/direct.py is gone.
 
 ## Supply windows fell inside the lock at slow_cold and 70 C
 
