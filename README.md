@@ -20,7 +20,7 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-From signoff's spec/table.md and spec/values.csv of the CI run of 24 December (`.ci/run` on a clean clone of the commit that builds everything before the tests; 7228 s of wall time on 8 cores, with other runs of ours on the machine). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run; the VCO, the non-overlap generator and the start-up aid from their schematics, and the divider as its gate-level netlist co-simulated in Icarus, except in the power deck. That run ended SIGNOFF FAIL for one reason: the planted comparator fault was not caught, because it patched the schematic of a cell that the loop now simulates from its layout; the fault now redraws the layout first. Rows that are missed or have no figure stand in signoff/pending with their reasons.
+From signoff's spec/table.md and spec/values.csv of the CI run of 25 December (`.ci/run` on a clean clone of the commit that brings the two-run power bench; 5065 s of wall time on 8 cores, no other runs of ours on the machine). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up and stability benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, every failure on the pending list, and the planted comparator fault was caught. Every figure below is the same as in the CI run of 24 December except power, which that run did not measure. Rows that are missed or have no figure stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -30,7 +30,8 @@ From signoff's spec/table.md and spec/values.csv of the CI run of 24 December (`
 | line | at most 0.4 % | 0.135 % (0.015 to 0.135, nine runs) | slow_cold, 0 C | met |
 | mismatch | sigma/mean at most 1.5 % | 0.445 %, 30 of 30 samples | tt | met |
 | startup | at most 150 us | 113.3 us (77.3 to 113.3) | slow_cold | met |
-| power | at most 6 uW | none | tt | not measured: the deck with the divider as transistors does not finish in sign-off, pending |
+| power | at most 6 uW | 2.250 uW (divider 0.257, bias and converter 1.324, comparator 0.324) | tt | met |
+| power_low (stretch) | at most 3 uW | 2.250 uW | tt | met |
 | trim_step | at most 0.9 % | 0.870 % (0.859 to 0.870) | fast_hot | met |
 | drift_typical (stretch) | at most 0.4 % | 0.265 % | tt | met |
 | function_tt | 0.90 to 1.10 MHz | 1.068 MHz | tt | met |

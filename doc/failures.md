@@ -108,6 +108,13 @@ Analysis from the kit's corner sheet resistances (cornerRES.lib and cornerCAP.li
 
 The next attempts therefore need the corners of R·Cs closer together, for example a mix that moves part of rhigh's share to rsil and takes back the slope elsewhere, and these bounds are what attempts 2 and 3 have to beat.
 
+Candidates for those attempts, worked on paper on 25 December (no run):
+
+- The widest linear span that keeps the step is the present array: R(code) is 116 + code units, and the fixed part must be four equal pieces for the common centroid, so the next choice, 112 units, puts the step at code 0 near 0.89 %, over the 0.88 % that leaves margin to the 0.9 % row.
+- Binary segments weighted above the binary ratio can use the step's headroom at each carry: with each first carry held to 0.88 % of R there, the six weights reach a span of 1.564 against the present 1.543, so at the same R(0) the error at fast_hot would fall only from 21.7 % to about 20 %.
+- A tapped array with one switch a code (64 taps of geometrically graded segments, each 0.88 % of R at its code, and a 6-to-64 decoder) spans 1.0088^63 = 1.74, which at the same R(0) would bring code 63 at fast_hot to about 1.08 MHz, an 8 % error, still far over 0.6 %. It needs fractional units, 64 switches and a new layout.
+- Neither moves f_untrimmed, whose bound is set by the passives alone at code 32.
+
 ## Recovery after a 0.1 V supply step (supply_step)
 
 The project's own row asks for f within 1 % of its new plateau 25 us after the start of a 0.1 V step with a 10 us ramp, at slow_cold and 0 C. Saving VDD - VCTRL through the step to 1.1 V showed it held at 0.5555 V by Cc, as intended, while f rose from 0.815 to 0.953 MHz (17 %) over the ramp. At a held gate-source voltage of its control device, the ring runs faster on the lower supply, and the loop then needs about three of its time constants to pull f back. A second, slower bump follows 10 to 20 us after the ramp.
@@ -147,6 +154,8 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 - Attempt 3: the drawn kt_core in the loop. Magic's extraction holds the 179 rsil legs that the layout script draws one by one, and 3,297 capacitors, and a loop run at tt took about 950 s of one core (signoff sim loop, 24 December, Cs of 25.95 um), 3.4 times the schematic run. The loop benches keep the schematic until the array is drawn as the schematic's merged pieces.
 
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
+
+The CI run of 25 December (`.ci/run` on a clean clone of the commit that brings the two-run power bench, 8 cores, no other runs of ours) took 5065 s of wall time, 84 minutes: under the 120-minute limit, 2.8 times the 30-minute aim. From the run folders' file times, each a wall time on the loaded machine: the supply deck's 9 runs took 16,127 s together (the longest 2,187 s), the trim search 6,315 s over its three corners (2,495 s at the longest, its rounds run one after another), the 30 mismatch samples 6,334 s (259 s at the longest), the six loop runs (three for the planted fault) 3,282 s, stability 1,647 s, start-up 1,412 s and the power bench 814 s. Sign-off started the power bench 63 minutes into the run, not first, so it ended close to the end of the run.
 
 ## The planted comparator fault went uncaught on the extracted core
 
