@@ -47,28 +47,15 @@ def environment(name):
     return value
 
 
-def body(deck):
-    """The deck without its title, with project paths made absolute and bench subcircuits inlined."""
-    lines = deck.read_text().splitlines()[1:]
-    text = "\n".join(lines)
-    text = re.sub(r"^\.include (spice|build)/", rf".include {ROOT}/\1/", text, flags=re.M)
-    return re.sub(r"^\.include benches/(\S+)$",
-                  lambda match: (ROOT / "benches" / match.group(1)).read_text().replace("$ROOT", str(ROOT)),
-                  text, flags=re.M)
-
-
 def run(name, deck, work, includes, names):
     """Run one deck in work and return the figures that it echoes; exit if any is missing."""
     path = work / f"{name}.sp"
+    body = deck.read_text().split("\n", 1)[1]
     path.write_text("\n".join([f"kuttle-tick power, {name} run"]
                               + [f".include {include}" for include in includes]
-                              + [body(deck), ""]))
+                              + [kit.inline(body, ROOT), ""]))
     log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|timestep too small", text, re.I | re.M):
-        sys.exit(f"power: the {name} run failed, see {log}")
+    text = kit.ngspice(path, work, log, f"power, {name} run")
     figures = {}
     for line in text.splitlines():
         match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
@@ -112,18 +99,15 @@ def write_clk(data, path, vdd, start):
         rises = freq.edges(time, clk, 0.3 * vdd, 0.7 * vdd)
     except (freq.ExtractError, KeyError) as error:
         sys.exit(f"power: {data}: {error}")
-    if np.any(np.diff(time) <= 0):
-        sys.exit(f"power: time does not rise in {data}")
     fall = falls[falls > start]
     rise = rises[rises > fall[0]] if fall.size else rises[:0]
     if rise.size == 0:
         sys.exit(f"power: {data} has no whole low phase of CLK after {start} s")
+    # freq.load leaves time strictly rising, so the samples after the origin follow it in order.
     origin = 0.5 * (fall[0] + rise[0])
-    keep = time >= origin
+    keep = time > origin
     shifted = np.concatenate(([0.0], time[keep] - origin))
     values = np.concatenate(([np.interp(origin, time, clk)], clk[keep]))
-    shifted, unique = np.unique(shifted, return_index=True)
-    values = values[unique]
     points = simplify(shifted, values, PWL_TOL)
     pairs = "\n".join(f"+ {shifted[index]:.15e} {values[index]:.9e}" for index in points)
     path.write_text(f"* CLK of the first run from {origin:.9e} s, shifted to 0: "
@@ -136,8 +120,7 @@ def check(data, vdd, start, log, label):
     """Lock and WAKE of one run's waveform, judged by the project's frequency extractor."""
     command = [sys.executable, "-m", "kuttle_tick.freq", str(data), "--vdd", str(vdd), "--lock-flag",
                "--start", str(start), "--min-cycles", str(LOCK_CYCLES), "--tol-pct", str(LOCK_TOL_PCT),
-               "--wake", "v(wake)", "--wake-interval", str(WAKE_INTERVAL)]
-    command += ["--op-log", str(log)]
+               "--wake", "v(wake)", "--wake-interval", str(WAKE_INTERVAL), "--op-log", str(log)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     lines = result.stdout.splitlines()

@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import shlex
-import subprocess
 import sys
 import tomllib
 
@@ -43,13 +42,7 @@ def loop_body():
     if not tran:
         sys.exit("trim: the loop deck has no transient")
     settings = re.findall(r"^set .*$", control[:tran.start()], re.M)
-    body = text[start:stop].replace(".include spice/", f".include {ROOT / 'spice'}/")
-    # Bench subcircuits are inlined, so that $ROOT in them names this checkout as sign-off's own
-    # expansion does.
-    body = re.sub(r"^\.include benches/(\S+)$",
-                  lambda match: (ROOT / "benches" / match.group(1)).read_text().replace("$ROOT", str(ROOT)),
-                  body, flags=re.M)
-    return body, settings, tran.group(0)
+    return kit.inline(text[start:stop], ROOT), settings, tran.group(0)
 
 
 def loop_window():
@@ -97,11 +90,7 @@ def run(code, temp, work, header, netlist):
         ".end",
         "",
     ]))
-    log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|timestep too small", log.read_text(), re.I | re.M):
-        sys.exit(f"trim: ngspice failed for code {code} at {temp} C, see {log}")
+    kit.ngspice(deck, work, work / f"{name}.log", f"trim, code {code} at {temp} C")
     table = freq.load(data)
     vdd = float(environment("SIGNOFF_VDD"))
     start, tol_pct = loop_window()

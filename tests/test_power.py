@@ -7,9 +7,11 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import power  # noqa: E402
+from kuttle_tick import freq  # noqa: E402
 
 VDD = 1.2
 
@@ -62,14 +64,9 @@ def test_clk_is_shifted_to_the_middle_of_a_low_phase(tmp_path):
                       if line.startswith("+ ") and len(line.split()) == 3])
     assert pairs[0, 0] == 0 and abs(pairs[0, 1]) < 1e-3
     assert length == pytest.approx(time[-1] - 4.0e-6, abs=2e-9)
-    shifted_rise = freq_rises(pairs)[0]
+    shifted_rise = freq.edges(pairs[:, 0], pairs[:, 1], 0.3 * VDD, 0.7 * VDD)[0]
     assert shifted_rise == pytest.approx(0.25e-6, abs=2e-9)
     assert points == len(pairs)
-
-
-def freq_rises(pairs):
-    from kuttle_tick import freq
-    return freq.edges(pairs[:, 0], pairs[:, 1], 0.3 * VDD, 0.7 * VDD)
 
 
 def test_no_low_phase_after_the_start_fails(tmp_path):
