@@ -115,6 +115,28 @@ Candidates for those attempts, worked on paper on 25 December (no run):
 - A tapped array with one switch a code (64 taps of geometrically graded segments, each 0.88 % of R at its code, and a 6-to-64 decoder) spans 1.0088^63 = 1.74, which at the same R(0) would bring code 63 at fast_hot to about 1.08 MHz, an 8 % error, still far over 0.6 %. It needs fractional units, 64 switches and a new layout.
 - Neither moves f_untrimmed, whose bound is set by the passives alone at code 32.
 
+Attempt 2 (signoff sim trim_dc on the schematic at tt, slow_cold and fast_hot, and signoff sim loop at fast_hot process, 27 C and 1.2 V with code 63, on a copy of the project at 067c458, 25 December): binary segments weighted above the binary ratio. Each segment is the sum of those below plus the step's headroom at its first carry. Merged pieces drift from separate units at bcs and wcs, so we fitted the weights by DC runs of the trim_dc deck until each first carry stepped 0.877 % at its worst corner. The weights are 1.0250, 2.0624, 4.1469, 8.3259, 16.7223 and 33.5919 units over an R0 of 117.9 units, with pieces sized to fractional units. step_pct is 0.874, 0.877 and 0.877 % at tt, slow_cold and fast_hot, and the span r63/r0 grows from 1.543 to 1.558. At code 63 the loop runs at 1.2254 MHz on the schematic, where the present array gives 1.2578 MHz, and at 1.1853 MHz on the core redrawn with the new array (555.4 by 293.7 um against 552.1 by 291.3 um, own rule check clean) and extracted, an 18.5 % error against 0.6 %. Both agree within 0.02 % with the present figures scaled by R63 at that corner and temperature, 858.09 against 880.94 kohm. From the r values slow_cold trims at code 2 and tt at code 38. Over 30 mismatch seeds at tt (signoff sim trim_dc --samples 30) the largest step reaches 0.934 %, against 0.883 % for the present array, because the weighted carries leave no room for mismatch.
+
+Attempt 3 (the same runs; signoff sim stopped the loop run at its 30 minutes, so we ran its deck directly to the end): a tapped array. R0 of 117.95 units is followed by 63 graded segments, each one rsil leg and one rhigh bar at the units' ratio, from 1.03 to 1.78 units. Each segment was fitted by the same DC runs to 0.877 % of R at its code at the worst corner. Each of the 64 taps has one nMOS switch to VSS (W = 1 um, Ron near 0.7 kohm), so every code has the same single switch in series. A static 6-to-64 decoder of minimum devices (6 inverters, 16 NAND3 predecoders and 64 NOR2) closes it. step_pct is 0.877 % at every corner, and the span r63/r0 is 1.732 at tt and 1.733 at fast_hot process, 27 C and 1.2 V. The smallest step is 0.874, 0.871 and 0.846 %, the last lowered by the off switches' leakage at 70 C. At code 63 the loop runs at 1.1026 MHz on the schematic. Scaled by R63 (979.34 kohm) to the extracted core, that is about 1.066 MHz, a 6.6 % error. It was not run on the extracted core, since the layout script draws only the binary array. slow_cold trims at code 2, and tt at code 34, where half a step leaves 0.40 % of error. Over 30 mismatch seeds the largest step is 0.891 to 0.907 %.
+
+| | Present | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| step_pct at tt, slow_cold, fast_hot, % | 0.862, 0.859, 0.870 | 0.874, 0.877, 0.877 | 0.877, 0.877, 0.877 |
+| Smallest step, % | 0.562, 0.560, 0.565 | 0.561, 0.559, 0.567 | 0.874, 0.871, 0.846 |
+| r0 at tt, slow_cold, fast_hot, kohm | 699.0, 847.4, 559.9 | 710.5, 861.3, 569.1 | 710.5, 861.4, 569.1 |
+| r63 at tt, slow_cold, fast_hot, kohm | 1078.3, 1306.9, 863.9 | 1107.0, 1341.8, 887.0 | 1231.0, 1491.4, 979.5 |
+| Span r63/r0 at tt, slow_cold, fast_hot | 1.543, 1.542, 1.543 | 1.558, 1.558, 1.559 | 1.732, 1.731, 1.721 |
+| Largest step over 30 seeds at tt, % | 0.863 to 0.883 | 0.881 to 0.934 | 0.891 to 0.907 |
+| f at fast_hot, code 63, schematic, MHz | 1.2578 | 1.2254 | 1.1026 |
+| f at fast_hot, code 63, extracted, MHz | 1.2169 | 1.1853 | about 1.066, scaled |
+| Best code at tt, slow_cold | 42, 4 (trim search, extracted) | 38, 2 (from r) | 34, 2 (from r) |
+
+The tapped array costs more than area. It adds 104 resistor devices and 404 MOS devices, and the loop's matrix grows from 672 to 2,679 equations. A 10 us loop run at fast_hot process, 27 C and 1.2 V took 89 s against 17 s with attempt 2's array, at the same number of time points. The array's supply draws 0.6 to 0.7 nA at tt and 20 nA at fast_hot, against 0.2 to 0.9 nA and 9 to 10 nA for the present array's six inverters. We estimate about 15,000 to 25,000 um2 more than the present array's 201 by 184 um, mostly in the 63 separate pieces, their bars and the 64 tap and select lines. This estimate is not from a layout. A one-leg segment is longer than the 184 um row, so a drawn array needs two-leg pieces and a new fit.
+
+Both attempts move R(32) as well, so f_untrimmed at fast_hot would fall with it, from 1.471 MHz to about 1.437 MHz (attempt 2) and 1.397 MHz (attempt 3) scaled by r32 at the corner's own conditions, still over 1.25 MHz, while slow_cold would fall from 0.809 to about 0.790 and 0.769 MHz. Neither is kept, because neither meets the row, and the tapped array would make a loop run about five times as costly and need a new layout. The product keeps the array of attempt 1, and both generators stay out of the project.
+
+Neither attempt beats the bound of attempt 1. The tapped array's span of 1.73 is close to the 1.76 that 63 steps of 0.9 % allow, and fast_hot needs 1.82. The next attempt must bring the corners of R·Cs closer together.
+
 ## Recovery after a 0.1 V supply step (supply_step)
 
 The project's own row asks for f within 1 % of its new plateau 25 us after the start of a 0.1 V step with a 10 us ramp, at slow_cold and 0 C. Saving VDD - VCTRL through the step to 1.1 V showed it held at 0.5555 V by Cc, as intended, while f rose from 0.815 to 0.953 MHz (17 %) over the ramp. At a held gate-source voltage of its control device, the ring runs faster on the lower supply, and the loop then needs about three of its time constants to pull f back. A second, slower bump follows 10 to 20 us after the ramp.
@@ -135,6 +157,15 @@ With the NOR pMOS stacks swapped, so that the device gated by the delayed phase 
 
 Restorers that avoid the starved stages were no better. A long-L first stage (L = 1 um) stopped the tt loop even at reltol 1e-4 (32.2 us), a Schmitt first stage stopped the VCO alone, and a plain second stage stopped at reltol 1e-3 (direct runs, 24 December). The starved restorer is kept, the sign-off keeps reltol 1e-4, and the fault stays on the pending list under convergence.
 
+Runs of 25 December, on decks that signoff wrote for the extracted core, looked at the state in the last time points before each stop. Every stop of the loop with looser tolerances (reltol 1e-3, or chgtol at ngspice's default of 1e-14) came while A6 was halfway through an edge and one of the restorer's stages was switching. At the first stage VBN rose by 6 mV and VBP fell by 8 mV within a few nanoseconds, because the restorer's starving devices kick the bias lines that set every ring stage. A second kind of stop came at start-up, while the ring was still starved and CLK crept through the non-overlap generator's threshold for tens of nanoseconds.
+
+- With 1 pF from VBN to VSS and from VBP to VDD, the tt loop at reltol 1e-3 ran its 185 us to the end. Its periods then spread by 3.4 %, so the extractor did not call it locked, and reltol 1e-3 is too coarse for the frequency rows in any case.
+- At chgtol 1e-14, the run for code 63 at fast_hot process and 50 C stopped at 21.8 us. It ran past 40 us with 1 pF on VBN alone, with 200 fF on both bias lines, and with a 0.5 pF cap_cmim on VBN, but stopped at 27.6 us with 1 pF on VBP alone.
+- A tt trim run that stopped at 5.8 us at start-up ran past it with 2 fF of gate capacitance on each NOR stack node (G1, G2).
+- With the 0.5 pF on VBN and both gate capacitors, six runs that had stopped at chgtol 1e-14 (five trim runs and one supply run) ran past their stops. A sign-off run with those changes at chgtol 1e-14, on a copy of the project, then stopped in the fast_hot loop at 53.4 us and in a slow_cold trim run at 119 us, and another at chgtol 4e-15 stopped in a tt trim run at 10.3 us. The two of these that we looked at (the fast_hot loop and the tt trim run) stopped at an edge inside the restorer, between its first and second or its second and third stages, with VBN steady. The slow_cold stop was not examined.
+
+So the bias-line kick is one cause and the floating stack nodes another, but the restorer's own stages, each driven by a slow edge into a high-gain stage, still stop runs at looser tolerances. Neither capacitor is kept, because with chgtol 1e-15 the sign-off runs did not stop without them and the VBN capacitor halves that node's pole (210 to 105 kHz at tt, from an AC run of the VCO alone), which costs about 8 degrees of phase at the fastest crossover. The restorer needs a new design whose stages all see fast edges.
+
 ## Cost of a loop run
 
 At the sign-off options (185 us loop runs, direct runs of the committed deck, 24 December):
@@ -152,6 +183,8 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 - Attempt 1: the inverter-chain non-overlap generator and the merged resistor array (design review, DR-5), 106 to 233 s per 100 us.
 - Attempt 2: the restorer candidates above, none of which ran cheaper without stopping.
 - Attempt 3: the drawn kt_core in the loop. Magic's extraction holds the 179 rsil legs that the layout script draws one by one, and 3,297 capacitors, and a loop run at tt took about 950 s of one core (signoff sim loop, 24 December, Cs of 25.95 um), 3.4 times the schematic run. The loop benches keep the schematic until the array is drawn as the schematic's merged pieces.
+
+- Attempt 4 (25 December): the charge tolerance. chgtol 1e-15 came in to stop runs that later proved to stop in the old non-overlap generator (first configuration, above), and it makes the steps on small nodes ten times stricter. Profiling 8 us of the locked tt loop (every node saved, time points classed by the fastest moving group) gave 627 accepted points a microsecond at 1e-15, of which CLK edges held 25 %, the non-overlap generator 28 %, the restorer 13 % and the ring alone 33 %. At chgtol 1e-14 the same window held 279 points a microsecond, and the tt loop took 212 s of one core for its 185 us (115 s per 100 us, on a loaded machine) with 55,006 accepted and 23,876 rejected points. It gave 1.067554 MHz against 1.067956 MHz at 1e-15 and 1.068004 MHz at 1e-16, so the default puts f 0.042 % low and 1e-15 0.005 % low. At 4e-15 it gave 1.06788 MHz (0.012 % low) in 272 s. The co-simulated divider is not the cost: with its bridges and Icarus removed, the points fell by less than 1 %. But a sign-off run at 1e-14 stopped in three trim runs, and one at 4e-15 with the capacitors described under "Loop runs at reltol 1e-3 stop at CLK edges outside the VCO" stopped in a tt trim run, so chgtol stays at 1e-15 until the restorer is mended.
 
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
