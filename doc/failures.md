@@ -61,6 +61,33 @@ Runs of 25 December (tt unless named, sign-off options, PULSE clock):
 
 So the stop comes on the step that leaves a CLK breakpoint after a long step, and it fails at every step size and iteration count, which points at the state carried into that step rather than at a node of the netlist. The cause is not found. Fix for the block bench: it starts from the operating point and holds its step to 10 ns, and ran to the end with WAKE every 16 periods, one period wide, at tt, slow_cold and fast_hot and at the four crossings (signoff sim, 25 December; 0.262, 0.169 and 1.129 uW at the corners). The power bench's divider run holds its step to 10 ns as well. The question stays open under convergence on the pending list.
 
+Runs of 25 December, later (slow_cold unless named, sign-off options, from the operating point, direct ngspice runs of copies of the sign-off deck unless named):
+
+- `tran 1n 53u` does not lift the step limit. ngspice 45 holds the largest step to the print step when no maximum is given, so that line runs at 1 ns steps (63,863 time points, largest step 1 ns). Under signoff sim it ran the 53 us to the end with WAKE every 16 periods, 999.97 ns wide, 0.16879 uW, in 17 min 50 s. The 50 ns of the first bench came from its explicit `tran 1n 53u 0 50n uic`, and a stop needs a line like that.
+- With `tran 1n 53u 0 50n`, signoff sim stopped at 34.5 us (node clk, step 6.25e-20 s) after 4 min 39 s, and the direct copy stopped at the same time point after 1,313 iterations on the last one. At tt the same line ran to the end (16 periods, 999.97 ns, 0.26195 uW).
+- Between edges many stack nodes inside the flops and gates sit beyond the rails, from -0.22 V (xu59.net9) to 1.31 V (xu59.net7). Charge pushed onto them at a clock edge leaks away only slowly in the cold.
+- The state alone does not cause the stop. Two runs started from all 598 node voltages of the last time point before the stop, held during the operating point, ran through a rising edge at 0.1 us and at 34.5 us without a stop.
+- Whether a run stops depends on its history more than on any one part of the netlist. The same netlist stopped or ran depending on when RST_N was released, so a single run that reaches 53 us shows nothing:
+
+| Netlist | Cells | RST_N release (us) | Stops / runs | Stop times (us) |
+|---|---|---|---|---|
+| Whole divider | 72 | 3.2, 3.3 | 2 / 2 | 34.5, 44.5 |
+| Without NSEL sampling and code register | 46 | 3.2 | 1 / 1 | 36.5 |
+| Without stages 5 to 9 | 57 | 3.2 | 1 / 1 | 31.5 |
+| Without stage 4 | 69 | 3.2 | 1 / 1 | 51.5 |
+| Without stages 4 to 9 | 54 | 3.2 | 0 / 1 | |
+| Without NSEL sampling, code register and stages 5 to 9 | 31 | 3.2 | 1 / 1 | 46.5 |
+| Without NSEL sampling, code register and stages 4 to 9 | 28 | 3.2 to 3.9 | 1 / 6 | 34.5 |
+| Stages 0 to 4, reset synchroniser, WAKE flop, tie cell, inverters | 15 | 3.2 to 3.9 | 2 / 15 | 44.5, 51.5 |
+| The same without the tie cell | 14 | 3.2 to 3.9 | 1 / 15 | 17.0006 |
+| The same without stage 4 | 12 | 3.2 to 3.9 | 3 / 15 | 41.5, 51.5, 51.5 |
+| The four flops on CLK, tie cell and one inverter | 6 | 3.2 to 3.9 | 0 / 6 | |
+
+- Removed outputs were held at their level before the stop through 10 kohm. Every stop named clk. All came on the first step after the breakpoint of a rising CLK edge, except the 14-cell run, which stopped 0.6 ns into a falling edge.
+- Moving the clock's low level off ground did not help. At +10 mV the whole divider ran to the end with RST_N released at 3.2 us, and stopped at 31.5 us with RST_N released at 3.3 us. At -10 mV it stopped at 31.5 us.
+
+The cause is not found. The smallest netlist that stopped has 12 cells, seven flops, four inverters and the tie cell, with no other gate. The search should go on with that netlist, which runs 53 us in about half a minute, and should count stops over many release times instead of trusting one run.
+
 ## The divider in the loop runs as co-simulated gates
 
 The loop bench now runs the synthesised netlist on the kit's Verilog cell models in Icarus through d_cosim (benches/divider_cosim.spice), with the divider's input pin load from the typical Liberty, CLK compared at 0.45 and 0.55 of the supply with hysteresis made in the wrapper, and WAKE driven through 4 kohm. This is the gate-level netlist, not transistors. ngspice cuts trtol to 1 when XSPICE devices are present, which doubled the time points of the analog loop, so the deck sets `xtrtol=7`. The loop locks with WAKE every 16 periods, one period wide, at tt (1.084447 MHz, 655 s of CPU for the two runs against 580 s without the divider), slow_cold (0.814858 MHz, 452 s against 456 s) and fast_hot (1.478911 MHz, 922 s against 828 s), signoff sim, 24 December.
