@@ -217,7 +217,7 @@ The budget is still missed, and the row stands under runtime on the pending list
 
 The CI run of 25 December (`.ci/run` on a clean clone of the commit that brings the two-run power bench, 8 cores, no other runs of ours) took 5065 s of wall time, 84 minutes: under the 120-minute limit, 2.8 times the 30-minute aim. From the run folders' file times, each a wall time on the loaded machine: the supply deck's 9 runs took 16,127 s together (the longest 2,187 s), the trim search 6,315 s over its three corners (2,495 s at the longest, its rounds run one after another), the 30 mismatch samples 6,334 s (259 s at the longest), the six loop runs (three for the planted fault) 3,282 s, stability 1,647 s, start-up 1,412 s and the power bench 814 s. Sign-off started the power bench 63 minutes into the run, not first, so it ended close to the end of the run.
 
-One loop run on the extracted kt_core with the divider co-simulated, the deck that signoff sim wrote at tt (25 December), run alone on an idle machine with `rusage` added: 408 s user and 10 s system for its 185 us, 226 s of one core per 100 us against the 60 s budget; 121,734 accepted and 57,886 rejected time points, 656,758 iterations. signoff sim loop at tt runs two such runs (the function rows at tt and at the corner's own conditions, which are the same there) and the extraction, 808 s of user time in all. The other corners were not timed on the extracted core. A second CI run later on 25 December (clean clone of the commit that records this loop run, after the command benches' shared code moved to benches/kit.py) took 4947 s of wall time with the same figures, again about 2.7 times the 30-minute aim.
+One loop run on the extracted kt_core with the divider co-simulated, the deck that signoff sim wrote at tt (25 December), run alone on an idle machine with `rusage` added: 408 s user and 10 s system for its 185 us, 226 s of one core per 100 us against the 60 s budget; 121,734 accepted and 57,886 rejected time points, 656,758 iterations. signoff sim loop at tt runs two such runs (the function rows at tt and at the corner's own conditions, which are the same there) and the extraction, 808 s of user time in all. The other corners were not timed on the extracted core. A second CI run later on 25 December (clean clone of the commit that records this loop run, after the command benches' shared code moved to benches/kit.py) took 4947 s of wall time with the same figures, again about 2.7 times the 30-minute aim. The CI run on a clean clone of the commit that records attempt 4 (also 25 December, no other runs of ours) took 4889 s, again with the same figures, since no circuit or option changed.
 
 ## The planted comparator fault went uncaught on the extracted core
 
