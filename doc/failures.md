@@ -63,7 +63,7 @@ So the stop comes on the step that leaves a CLK breakpoint after a long step, an
 
 Runs of 25 December, later (slow_cold unless named, sign-off options, from the operating point, direct ngspice runs of copies of the sign-off deck unless named):
 
-- `tran 1n 53u` does not lift the step limit. ngspice 45 holds the largest step to the print step when no maximum is given, so that line runs at 1 ns steps (63,863 time points, largest step 1 ns). Under signoff sim it ran the 53 us to the end with WAKE every 16 periods, 999.97 ns wide, 0.16879 uW, in 17 min 50 s. The 50 ns of the first bench came from its explicit `tran 1n 53u 0 50n uic`, and a stop needs a line like that.
+- `tran 1n 53u` does not lift the step limit. ngspice 45 holds the largest step to the print step when no maximum is given, so that line runs at 1 ns steps (63,863 time points, largest step 1 ns). Under signoff sim it ran the 53 us to the end with WAKE every 16 periods, 999.97 ns wide, 0.16879 uW, in 17 min 50 s. The 50 ns of the first bench came from its explicit `tran 1n 53u 0 50n uic`, and every stop recorded above came with such a line.
 - With `tran 1n 53u 0 50n`, signoff sim stopped at 34.5 us (node clk, step 6.25e-20 s) after 4 min 39 s, and the direct copy stopped at the same time point after 1,313 iterations on the last one. At tt the same line ran to the end (16 periods, 999.97 ns, 0.26195 uW).
 - Between edges many stack nodes inside the flops and gates sit beyond the rails, from -0.22 V (xu59.net9) to 1.31 V (xu59.net7). Charge pushed onto them at a clock edge leaks away only slowly in the cold.
 - The state alone does not cause the stop. Two runs started from all 598 node voltages of the last time point before the stop, held during the operating point, ran through a rising edge at 0.1 us and at 34.5 us without a stop.
@@ -160,9 +160,7 @@ Attempt 3 (the same runs; signoff sim stopped the loop run at its 30 minutes, so
 
 The tapped array costs more than area. It adds 104 resistor devices and 404 MOS devices, and the loop's matrix grows from 672 to 2,679 equations. A 10 us loop run at fast_hot process, 27 C and 1.2 V took 89 s against 17 s with attempt 2's array, at the same number of time points. The array's supply draws 0.6 to 0.7 nA at tt and 20 nA at fast_hot, against 0.2 to 0.9 nA and 9 to 10 nA for the present array's six inverters. We estimate about 15,000 to 25,000 um2 more than the present array's 201 by 184 um, mostly in the 63 separate pieces, their bars and the 64 tap and select lines. This estimate is not from a layout. A one-leg segment is longer than the 184 um row, so a drawn array needs two-leg pieces and a new fit.
 
-Both attempts move R(32) as well, so f_untrimmed at fast_hot would fall with it, from 1.471 MHz to about 1.437 MHz (attempt 2) and 1.397 MHz (attempt 3) scaled by r32 at the corner's own conditions, still over 1.25 MHz, while slow_cold would fall from 0.809 to about 0.790 and 0.769 MHz. Neither is kept, because neither meets the row, and the tapped array would make a loop run about five times as costly and need a new layout. The product keeps the array of attempt 1, and both generators stay out of the project.
-
-Neither attempt beats the bound of attempt 1. The tapped array's span of 1.73 is close to the 1.76 that 63 steps of 0.9 % allow, and fast_hot needs 1.82. The next attempt must bring the corners of R·Cs closer together.
+Both attempts move R(32) as well, so f_untrimmed at fast_hot would fall with it, from 1.471 MHz to about 1.437 MHz (attempt 2) and 1.397 MHz (attempt 3) scaled by r32 at the corner's own conditions, still over 1.25 MHz, while slow_cold would fall from 0.809 to about 0.790 and 0.769 MHz. Neither attempt beats the bound of attempt 1, so neither is kept, and the tapped array would also make a loop run about five times as costly and need a new layout. The product keeps the array of attempt 1, and both generators stay out of the project. The tapped array's span of 1.73 is close to the 1.76 that 63 steps of 0.9 % allow, and fast_hot needs 1.82. The next attempt must bring the corners of R·Cs closer together.
 
 ## Recovery after a 0.1 V supply step (supply_step)
 
@@ -184,7 +182,7 @@ With the NOR pMOS stacks swapped, so that the device gated by the delayed phase 
 
 Restorers that avoid the starved stages were no better. A long-L first stage (L = 1 um) stopped the tt loop even at reltol 1e-4 (32.2 us), a Schmitt first stage stopped the VCO alone, and a plain second stage stopped at reltol 1e-3 (direct runs, 24 December). The starved restorer is kept, the sign-off keeps reltol 1e-4, and the fault stays on the pending list under convergence.
 
-Runs of 25 December, on decks that signoff wrote for the extracted core, looked at the state in the last time points before each stop. Every stop of the loop with looser tolerances (reltol 1e-3, or chgtol at ngspice's default of 1e-14) came while A6 was halfway through an edge and one of the restorer's stages was switching. At the first stage VBN rose by 6 mV and VBP fell by 8 mV within a few nanoseconds, because the restorer's starving devices kick the bias lines that set every ring stage. A second kind of stop came at start-up, while the ring was still starved and CLK crept through the non-overlap generator's threshold for tens of nanoseconds.
+Runs of 25 December, on decks that signoff wrote for the extracted core, looked at the state in the last time points before each stop. Each stop that we examined with looser tolerances (reltol 1e-3, or chgtol at ngspice's default of 1e-14), except one at start-up, came while A6 was halfway through an edge and one of the restorer's stages was switching. In the fast_hot run below, as the first stage switched, VBN rose by 6 mV and VBP fell by 8 mV within a few nanoseconds, because the restorer's starving devices kick the bias lines that set every ring stage. A second kind of stop came at start-up, while the ring was still starved and CLK crept through the non-overlap generator's threshold for tens of nanoseconds.
 
 - With 1 pF from VBN to VSS and from VBP to VDD, the tt loop at reltol 1e-3 ran its 185 us to the end. Its periods then spread by 3.4 %, so the extractor did not call it locked, and reltol 1e-3 is too coarse for the frequency rows in any case.
 - At chgtol 1e-14, the run for code 63 at fast_hot process and 50 C stopped at 21.8 us. It ran past 40 us with 1 pF on VBN alone, with 200 fF on both bias lines, and with a 0.5 pF cap_cmim on VBN, but stopped at 27.6 us with 1 pF on VBP alone.
@@ -211,7 +209,7 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 - Attempt 2: the restorer candidates above, none of which ran cheaper without stopping.
 - Attempt 3: the drawn kt_core in the loop. Magic's extraction holds the 179 rsil legs that the layout script draws one by one, and 3,297 capacitors, and a loop run at tt took about 950 s of one core (signoff sim loop, 24 December, Cs of 25.95 um), 3.4 times the schematic run. The loop benches keep the schematic until the array is drawn as the schematic's merged pieces.
 
-- Attempt 4 (25 December): the charge tolerance. chgtol 1e-15 came in to stop runs that later proved to stop in the old non-overlap generator (first configuration, above), and it makes the steps on small nodes ten times stricter. Profiling 8 us of the locked tt loop (every node saved, time points classed by the fastest moving group) gave 627 accepted points a microsecond at 1e-15, of which CLK edges held 25 %, the non-overlap generator 28 %, the restorer 13 % and the ring alone 33 %. At chgtol 1e-14 the same window held 279 points a microsecond, and the tt loop took 212 s of one core for its 185 us (115 s per 100 us, on a loaded machine) with 55,006 accepted and 23,876 rejected points. It gave 1.067554 MHz against 1.067956 MHz at 1e-15 and 1.068004 MHz at 1e-16, so the default puts f 0.042 % low and 1e-15 0.005 % low. At 4e-15 it gave 1.06788 MHz (0.012 % low) in 272 s. The co-simulated divider is not the cost: with its bridges and Icarus removed, the points fell by less than 1 %. But a sign-off run at 1e-14 stopped in three trim runs, and one at 4e-15 with the capacitors described under "Loop runs at reltol 1e-3 stop at CLK edges outside the VCO" stopped in a tt trim run, so chgtol stays at 1e-15 until the restorer is mended.
+- Attempt 4 (25 December): the charge tolerance. chgtol 1e-15 came in to stop runs that later proved to stop in the old non-overlap generator (first configuration, above), and it makes the steps on small nodes ten times stricter. Profiling 8 us of the locked tt loop (every node saved, time points classed by the fastest moving group) gave 627 accepted points a microsecond at 1e-15, of which CLK edges held 25 %, the non-overlap generator 28 %, the restorer 13 % and the ring alone 33 %. At chgtol 1e-14 the same window held 279 points a microsecond, and the tt loop took 212 s of one core for its 185 us (115 s per 100 us, on a loaded machine) with 55,006 accepted and 23,876 rejected points. It gave 1.067554 MHz against 1.067956 MHz at 1e-15 and 1.068004 MHz at 1e-16, so the default puts f 0.042 % low and 1e-15 0.005 % low. At 4e-15 it gave 1.06788 MHz (0.012 % low) in 272 s. The co-simulated divider is not the cost: with its bridges and Icarus removed, the points fell by less than 1 %. But a sign-off run at 1e-14 stopped in three trim runs, and one at 4e-15 with the capacitors described under "Loop runs at reltol 1e-3 stop at CLK edges outside the VCO" stopped in a tt trim run, so chgtol stays at 1e-15 until the restorer is mended. At the sign-off options, the profiling run itself (the tt deck that signoff sim wrote, every node saved, on a machine shared with two other workers) took 237 s of one core for its 112 us, 212 s per 100 us against the 60 s budget.
 
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
