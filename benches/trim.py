@@ -33,9 +33,13 @@ def environment(name):
 
 
 def loop_body():
-    """The loop deck's circuit and pins, without its title and control block."""
+    """The loop deck's circuit and pins, without its title, control block and schematic kt_core."""
     text = LOOP_DECK.read_text()
-    start = text.index(".include spice/kt_core.spice")
+    core = ".include spice/kt_core.spice\n"
+    if core not in text:
+        sys.exit(f"trim: {LOOP_DECK} does not include spice/kt_core.spice")
+    # kt_core comes from sign-off's netlist, which holds its extraction once it is drawn.
+    start = text.index(core) + len(core)
     stop = text.index(".control")
     control = text[stop:]
     tran = re.search(r"^tran .*$", control, re.M)
@@ -104,8 +108,8 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     work = pathlib.Path(environment("SIGNOFF_DIR"))
-    if "kt_rtrim" not in pathlib.Path(netlist).read_text():
-        sys.exit("trim: the configured netlist lacks kt_rtrim")
+    if not re.search(r"^\.subckt kt_core\s", pathlib.Path(netlist).read_text(), re.I | re.M):
+        sys.exit(f"trim: {netlist} does not define kt_core")
     kit.spiceinit(work, ["set num_threads=1"], "trim")
 
     # TRIM SEARCH
