@@ -1,0 +1,177 @@
+// Real-number model of the frequency-locked clock, updated once every CLK half period.
+`timescale 1ns/1ps
+
+module kuttle_tick_model #(
+  // TRIMMED RESISTOR
+  parameter real R0_OHM    = 699.0e3,   // code 0 at 27 C
+  parameter real RLSB_OHM  = 6.02e3,    // one code at 27 C
+  parameter real R_TC1     = 0.0,       // per K
+  parameter real R_TC2     = 0.0,       // per K^2
+
+  // MP1 AND MP2
+  parameter real BETA_A    = 8.7e-6,    // A/V^2 at 27 C
+  parameter real BETA_TC   = -1.5e-3,   // per K
+  parameter real VT_V      = 0.45,      // at 27 C
+  parameter real VT_TC     = -1.0e-3,   // V/K
+
+  // CONVERTER AND FILTER
+  parameter real CS_F      = 1.052e-12, // effective Cs at 27 C
+  parameter real CS_TC1    = 0.0,
+  parameter real CS_TC2    = 0.0,
+  parameter real CB_F      = 6.9e-12,
+
+  // COMPARATOR
+  parameter real KM        = 0.25,      // copy ratio of both stacks
+  parameter real RHO       = 1.0,       // I_OUT / I_BIAS at balance, 27 C
+  parameter real RHO_TC    = 0.0,
+  parameter real CC_F      = 10.0e-12,
+
+  // VCO
+  parameter real KV_HZ     = 10.0e6,    // per volt of source-gate voltage, 27 C
+  parameter real KV_TC     = 0.0,
+  parameter real VSGX_V    = 0.42,      // where the ring stops, 27 C
+  parameter real VSGX_TC   = 0.0,
+  parameter real KSUP      = 1.7,       // relative speed-up per volt of supply below 1.2 V
+  parameter real FMAX_HZ   = 2.7e6,
+
+  // START-UP AID
+  parameter real VDD_ON    = 0.6,       // the ring runs above this supply
+  parameter real V_PULL    = 0.45,      // VCTRL while the aid holds it
+  parameter int  RELEASE   = 8          // CLK periods until the aid lets go
+) (
+  input  logic [5:0] TRIM,
+  input  real        VDD,
+  input  real        TEMP,
+  output logic       CLK
+);
+
+  localparam real STEP_NS = 50.0;       // largest integration step
+
+  real i_bias;                          // through MP1 and R
+  real v_r;                             // MP1 drain
+  real vsg_nc;                          // MP2, held by C_B
+  real vsg_ctrl;                        // VDD - VCTRL, held by Cc
+  real vctrl;
+  real i_out;
+  real f_hz;
+  real half_ns;
+  bit  powered;
+  bit  armed;
+  int  cycles;
+
+  // BLOCK EQUATIONS
+  function automatic real dt(input real temp);
+    return temp - 27.0;
+  endfunction
+
+  function automatic real resistance(input logic [5:0] code, input real temp);
+    return (R0_OHM + code * RLSB_OHM) * (1.0 + R_TC1 * dt(temp) + R_TC2 * dt(temp) ** 2);
+  endfunction
+
+  function automatic real beta(input real temp);
+    return BETA_A * (1.0 + BETA_TC * dt(temp));
+  endfunction
+
+  function automatic real vt(input real temp);
+    return VT_V + VT_TC * dt(temp);
+  endfunction
+
+  function automatic real diode_current(input real vsg, input real temp);
+    real overdrive;
+    overdrive = vsg - vt(temp);
+    return overdrive > 0.0 ? beta(temp) * overdrive ** 2 : 0.0;
+  endfunction
+
+  // I = BETA (VSG - VT)^2 = (VDD - VSG) / R, solved for the overdrive
+  function automatic real bias_overdrive(input real vdd, input real r, input real temp);
+    real b, headroom;
+    b        = beta(temp);
+    headroom = vdd - vt(temp);
+    if (headroom <= 0.0) return 0.0;
+    return (-1.0 / r + $sqrt(1.0 / (r * r) + 4.0 * b * headroom / r)) / (2.0 * b);
+  endfunction
+
+  function automatic real cs(input real temp);
+    return CS_F * (1.0 + CS_TC1 * dt(temp) + CS_TC2 * dt(temp) ** 2);
+  endfunction
+
+  function automatic real vco_hz(input real vsg, input real vdd, input real temp);
+    real f;
+    f = KV_HZ * (1.0 + KV_TC * dt(temp)) * (vsg - (VSGX_V + VSGX_TC * dt(temp)))
+        * (1.0 + KSUP * (1.2 - vdd));
+    if (f < 0.0) f = 0.0;
+    if (f > FMAX_HZ) f = FMAX_HZ;
+    return f;
+  endfunction
+
+  // LOOP STATE OVER ONE INTERVAL
+  // C_B between NC and VDD: C_B dVSG_NC/dt = f Cs V(NC) - I_MP2
+  // Cc between VCTRL and VDD: Cc dVCTRL/dt = KM (I_MP2 - RHO I_BIAS)
+  task automatic advance(input real span_ns);
+    real left, h, r, overdrive, i_mp2, i_cmp;
+    left = span_ns;
+    while (left > 0.0) begin
+      h = left < STEP_NS ? left : STEP_NS;
+      r = resistance(TRIM, TEMP);
+      overdrive = bias_overdrive(VDD, r, TEMP);
+      i_bias    = beta(TEMP) * overdrive ** 2;
+      v_r       = VDD - vt(TEMP) - overdrive;
+
+      i_out    = f_hz * cs(TEMP) * (VDD - vsg_nc);
+      i_mp2    = diode_current(vsg_nc, TEMP);
+      vsg_nc  += (i_out - i_mp2) / CB_F * h * 1e-9;
+      if (vsg_nc < 0.0) vsg_nc = 0.0;
+      if (vsg_nc > VDD) vsg_nc = VDD;
+
+      i_cmp     = KM * (i_mp2 - RHO * (1.0 + RHO_TC * dt(TEMP)) * i_bias);
+      vsg_ctrl -= i_cmp / CC_F * h * 1e-9;
+      if (armed && vsg_ctrl < VDD - V_PULL) vsg_ctrl = VDD - V_PULL;
+      if (vsg_ctrl < 0.0) vsg_ctrl = 0.0;
+      if (vsg_ctrl > VDD) vsg_ctrl = VDD;
+      vctrl = VDD - vsg_ctrl;
+
+      left -= h;
+    end
+  endtask
+
+  // CLOCK
+  // A dead supply discharges nothing: Cc and C_B hold VCTRL and NC at VDD through the ramp,
+  // so the ring stands still until the start-up aid pulls VCTRL down.
+  initial begin
+    CLK      = 1'b0;
+    powered  = 1'b0;
+    armed    = 1'b1;
+    cycles   = 0;
+    vsg_nc   = 0.0;
+    vsg_ctrl = 0.0;
+    vctrl    = 0.0;
+    f_hz     = 0.0;
+    forever begin
+      if (VDD < VDD_ON) begin
+        CLK      = 1'b0;
+        powered  = 1'b0;
+        armed    = 1'b1;
+        cycles   = 0;
+        vsg_nc   = 0.0;
+        vsg_ctrl = 0.0;
+        vctrl    = VDD;
+        f_hz     = 0.0;
+        #(STEP_NS);
+      end else begin
+        powered = 1'b1;
+        f_hz    = vco_hz(vsg_ctrl, VDD, TEMP);
+        if (f_hz <= 0.0) begin
+          advance(STEP_NS);
+          #(STEP_NS);
+        end else begin
+          half_ns = 0.5e9 / f_hz;
+          advance(half_ns);
+          #(half_ns);
+          CLK = ~CLK;
+          if (CLK && armed && ++cycles >= RELEASE) armed = 1'b0;
+        end
+      end
+    end
+  end
+
+endmodule
