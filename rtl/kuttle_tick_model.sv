@@ -2,42 +2,47 @@
 `timescale 1ns/1ps
 
 module kuttle_tick_model #(
+  // Defaults are the fit at tt from the model bench (signoff sim model, 25 December).
+
   // TRIMMED RESISTOR
-  parameter real R0_OHM    = 699.0e3,   // code 0 at 27 C
-  parameter real RLSB_OHM  = 6.02e3,    // one code at 27 C
-  parameter real R_TC1     = 0.0,       // per K
-  parameter real R_TC2     = 0.0,       // per K^2
+  parameter real R0_OHM   = 699.03e3,   // code 0 at 27 C
+  parameter real RLSB_OHM = 6.0195e3,   // one code at 27 C
+  parameter real R_TC1    = -7.853e-5,  // per K
+  parameter real R_TC2    = 1.336e-6,   // per K^2
 
   // MP1 AND MP2
-  parameter real BETA_A    = 8.7e-6,    // A/V^2 at 27 C
-  parameter real BETA_TC   = -1.5e-3,   // per K
-  parameter real VT_V      = 0.45,      // at 27 C
-  parameter real VT_TC     = -1.0e-3,   // V/K
+  parameter real BETA_A   = 3.940e-6,   // A/V^2 at 27 C
+  parameter real BETA_EXP = -1.161,     // BETA follows (T / 300.15 K)^BETA_EXP
+  parameter real VT_V     = 0.3284,     // at 27 C
+  parameter real VT_TC    = -6.21e-4,   // V/K
+  parameter real VT_TC2   = -1.21e-6,   // V/K^2
 
   // CONVERTER AND FILTER
-  parameter real CS_F      = 1.052e-12, // effective Cs at 27 C
-  parameter real CS_TC1    = 0.0,
-  parameter real CS_TC2    = 0.0,
-  parameter real CB_F      = 6.9e-12,
+  parameter real CS_F     = 1.0374e-12, // effective Cs at 27 C
+  parameter real CS_TC1   = -6.28e-5,
+  parameter real CS_TC2   = 2.29e-6,
+  // C_B, Cc and the start-up aid are the schematic's values, not fitted
+  parameter real CB_F     = 6.9e-12,
 
   // COMPARATOR
-  parameter real KM        = 0.25,      // copy ratio of both stacks
-  parameter real RHO       = 1.0,       // I_OUT / I_BIAS at balance, 27 C
-  parameter real RHO_TC    = 0.0,
-  parameter real CC_F      = 10.0e-12,
+  parameter real KM       = 0.239,      // copy ratio of both stacks
+  parameter real RHO      = 0.9920,     // I_OUT / I_BIAS at balance, 27 C
+  parameter real RHO_TC1  = -6.48e-5,
+  parameter real RHO_TC2  = 1.63e-6,
+  parameter real CC_F     = 10.0e-12,
 
   // VCO
-  parameter real KV_HZ     = 10.0e6,    // per volt of source-gate voltage, 27 C
-  parameter real KV_TC     = 0.0,
-  parameter real VSGX_V    = 0.42,      // where the ring stops, 27 C
-  parameter real VSGX_TC   = 0.0,
-  parameter real KSUP      = 1.7,       // relative speed-up per volt of supply below 1.2 V
-  parameter real FMAX_HZ   = 2.7e6,
+  parameter real KV_HZ    = 9.377e6,    // per volt of source-gate voltage, 27 C
+  parameter real KV_TC    = -1.83e-3,
+  parameter real VSGX_V   = 0.4133,     // where the ring stops, 27 C
+  parameter real VSGX_TC  = -3.32e-4,
+  parameter real KSUP     = 0.504,      // relative speed-up per volt of supply below 1.2 V
+  parameter real FMAX_HZ  = 2.80e6,
 
   // START-UP AID
-  parameter real VDD_ON    = 0.6,       // the ring runs above this supply
-  parameter real V_PULL    = 0.45,      // VCTRL while the aid holds it
-  parameter int  RELEASE   = 8          // CLK periods until the aid lets go
+  parameter real VDD_ON   = 0.6,        // the ring runs above this supply
+  parameter real V_PULL   = 0.45,       // VCTRL while the aid holds it
+  parameter int  RELEASE  = 8           // CLK periods until the aid lets go
 ) (
   input  logic [5:0] TRIM,
   input  real        VDD,
@@ -69,11 +74,15 @@ module kuttle_tick_model #(
   endfunction
 
   function automatic real beta(input real temp);
-    return BETA_A * (1.0 + BETA_TC * dt(temp));
+    return BETA_A * ((temp + 273.15) / 300.15) ** BETA_EXP;
   endfunction
 
   function automatic real vt(input real temp);
-    return VT_V + VT_TC * dt(temp);
+    return VT_V + VT_TC * dt(temp) + VT_TC2 * dt(temp) ** 2;
+  endfunction
+
+  function automatic real rho(input real temp);
+    return RHO * (1.0 + RHO_TC1 * dt(temp) + RHO_TC2 * dt(temp) ** 2);
   endfunction
 
   function automatic real diode_current(input real vsg, input real temp);
@@ -123,7 +132,7 @@ module kuttle_tick_model #(
       if (vsg_nc < 0.0) vsg_nc = 0.0;
       if (vsg_nc > VDD) vsg_nc = VDD;
 
-      i_cmp     = KM * (i_mp2 - RHO * (1.0 + RHO_TC * dt(TEMP)) * i_bias);
+      i_cmp     = KM * (i_mp2 - rho(TEMP) * i_bias);
       vsg_ctrl -= i_cmp / CC_F * h * 1e-9;
       if (armed && vsg_ctrl < VDD - V_PULL) vsg_ctrl = VDD - V_PULL;
       if (vsg_ctrl < 0.0) vsg_ctrl = 0.0;
