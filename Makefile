@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop power trim-dc-seeds crossings signoff pending clean layout core-signoff check-rules picture
+.PHONY: all rtrim check-generated test loop power model trim-dc-seeds crossings signoff pending clean layout core-signoff check-rules picture
 
 all: rtrim divider layout
 
@@ -53,6 +53,10 @@ loop: all
 # POWER AT TYPICAL
 power: all
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
+# MODEL AGAINST THE TRANSISTORS AT TYPICAL
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # TRIM STEPS OVER 30 MISMATCH SEEDS, EVERY CORNER
 trim-dc-seeds: all

@@ -58,6 +58,7 @@ The tests, which also run our own check of two kit rules on the drawn core:
 | `make check-rules` | LU.b and the wide-line spacing on the drawn core |
 | `make picture` | redraws doc/kt_core_layout.png |
 | `make power` | the power bench at tt, with a figure for each block's supply |
+| `make model` | the model bench at tt: block runs, the fit, the real-number model in Icarus and the transistor loop at 0, 27, 50 and 70 C |
 | `make trim-dc-seeds` | the trim steps over 30 mismatch seeds |
 | `make crossings` | each block's bench at four crossings of process, supply, temperature and passives (benches/crossings.toml) |
 
