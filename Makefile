@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop power model trim-dc-seeds crossings signoff pending clean layout core-signoff check-rules picture
+.PHONY: all rtrim check-generated test loop power model noise trim-dc-seeds crossings signoff pending clean layout core-signoff check-rules picture
 
 all: rtrim divider layout
 
@@ -57,6 +57,12 @@ power: all
 # MODEL AGAINST THE TRANSISTORS AT TYPICAL
 model: all
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# FREQUENCY NOISE ESTIMATE AT TYPICAL, FROM .NOISE
+noise: all
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/noise > build/noise.log 2>&1; \
+	  status=$$?; cat build/noise.log; exit $$status
 
 # TRIM STEPS OVER 30 MISMATCH SEEDS, EVERY CORNER
 trim-dc-seeds: all

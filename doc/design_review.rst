@@ -346,3 +346,193 @@ Each block's shortest bench ran once at four crossings: ss_1v1_0c (ss, wcs passi
      - 88.6 us
 
 Every analog block works at every crossing: the VCO covers 1 MHz and reaches at least 2.1 MHz, and V_R stays inside its row, though within 0.011 V of the lower limit with bcs passives on slow transistors and within 0.008 V of the upper one with wcs passives on fast transistors. The first divider runs at the crossings (24 December) used a trial deck with 10 fF on each input pin at second order, and stopped with "timestep too small" at ss_1v1_0c (34.5 us), ff_1v1_70c (4.0 us) and ss_bcs_1v1_70c (31.5 us). The committed block bench, which starts from its operating point and holds its step to 10 ns, ran to the end at all four (design failures, "The divider netlist stops second-order runs"); the cause of the stops stands under convergence on the pending list. The start-up bench, the only bench of kt_startup, is a whole-loop run; it settled within the 150 us row at every crossing, slowest fast and hot at low supply (125.6 us).
+
+Frequency noise estimate
+------------------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the frequency noise below is an estimate from small-signal .noise and .ac runs. It is not a simulation of noise in the running loop, and every figure here should be read that way.
+
+The noise deck (benches/noise.sp, bench ``noise``) holds the comparator's inputs at their lock point with the real bias branch (kt_bias and kt_rtrim at code 32, the kit's rsil and rhigh) and the converter with its clock stopped. In place of the switched Cs it draws a plain resistor REQ of 1/(f·Cs) from the MP2 node. REQ is the converter's DC equivalent for this estimate only. The kit has no device for it, and it is made noiseless because the switched Cs's own noise is added by hand. The control section sets REQ so that the comparator's net output is below 0.05 pA, and holds VCTRL at its lock value through a noiseless 10 Gohm resistor. The same deck times the VCO alone on two control plateaus 50 mV apart for K_vco and the lock value of VCTRL, and measures Cs at the corner.
+
+The arithmetic is in kuttle_tick/noise.py, the bench's post script.
+
+- The comparator's output noise is referred to a current drawn beside REQ. At lock a relative change of that current is the same relative change of f, so S_y = S_I / I_OUT² below the loop bandwidth.
+- Each period leaves two independent kT/C samples on Cs, as sw2 and then sw1 open, so the charge drawn from the MP2 node varies by 2kT·Cs a period. Its current noise is S_Cs = 2f·(2kT·Cs) = 4kT·f·Cs, the thermal noise of REQ, white up to f/2. It is added to S_I.
+- The loop gain is L = K_vco·(I_OUT/f)·H, where H is the .ac transimpedance from that current to VCTRL, with Cc and the MP2 node's pole in it. S_y is shaped by the square of the magnitude of L/(1+L).
+- The mean of y over a window T has the variance of S_y weighted by sinc²(πFT). We take T = 2^N/f for the WAKE interval and T = 1/f for the period jitter, and also give the Allan deviation at T, whose weight 2·sin⁴(πFT)/(πFT)² needs no lower bound for flicker noise.
+
+We integrate from 1 Hz to f/2. Below 1 Hz the frequency moves so slowly that even the 1 ms interval at N = 10 sees it as a fixed offset, which is drift and trim error, and the drift and f_trimmed rows budget it. The figure from 0.1 Hz shows how little the choice moves the result. Above f/2 the converter's sampling folds the spectrum, so the DC model no longer holds. Above the loop's unity gain the shaping falls by 20 dB a decade, so that band adds little.
+
+Figures (signoff sim noise at each corner, 25 December, sign-off options, the schematics of the blocks; `make noise` runs the tt case)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - f of the DC model, 1/(REQ·Cs)
+     - 1.101 MHz
+     - 0.828 MHz
+     - 1.500 MHz
+   * - I_OUT at lock
+     - 0.555 uA
+     - 0.381 uA
+     - 0.788 uA
+   * - K_vco, 50 mV secant
+     - 9.15 MHz/V
+     - 8.80 MHz/V
+     - 7.84 MHz/V
+   * - Loop unity gain, phase margin
+     - 12.1 kHz, 64.7 deg
+     - 9.9 kHz, 65.8 deg
+     - 11.4 kHz, 68.9 deg
+   * - S_I at 10 kHz, devices (i_noise_pa_rthz_10khz)
+     - 1.56 pA/√Hz
+     - 1.34 pA/√Hz
+     - 1.86 pA/√Hz
+   * - S_Cs, by hand (sampling_noise_pa_rthz)
+     - 0.136 pA/√Hz
+     - 0.118 pA/√Hz
+     - 0.161 pA/√Hz
+   * - df/f at 10 kHz, open loop
+     - 2.82 ppm/√Hz
+     - 3.54 ppm/√Hz
+     - 2.37 ppm/√Hz
+   * - Period jitter, rms (period_jitter_ps)
+     - 414 ps
+     - 619 ps
+     - 242 ps
+   * - N = 4, mean f over the interval, rms (noise_ppm_rms_n4)
+     - 400 ppm
+     - 444 ppm
+     - 334 ppm
+   * - N = 4, interval length error, rms
+     - 5.8 ns
+     - 8.6 ns
+     - 3.6 ns
+   * - N = 4, Allan deviation
+     - 302 ppm
+     - 346 ppm
+     - 211 ppm
+   * - N = 10, mean f over the interval, rms (noise_ppm_rms_n10)
+     - 94.2 ppm
+     - 103.2 ppm
+     - 90.3 ppm
+   * - N = 10, the same from 0.1 Hz
+     - 103.1 ppm
+     - 113.7 ppm
+     - 98.1 ppm
+   * - N = 10, interval length error, rms
+     - 87.6 ns
+     - 127.6 ns
+     - 61.6 ns
+   * - N = 10, Allan deviation
+     - 72.7 ppm
+     - 79.5 ppm
+     - 70.2 ppm
+
+The DC model's frequency lies 3 % above the loop's 1.068 MHz at tt, because it leaves out the wiring on Cs and its settling. Times and the period jitter scale with it.
+
+K_vco here is a secant over 50 mV, not the slope at lock, so the unity gain is approximate. The N = 10 window passes little above 1 kHz, where the shaping is 1, so its figures hardly depend on it. The N = 4 window and the period jitter reach past the unity gain and do. Rerunning the post script on the tt files with K_vco scaled by hand gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - K_vco
+     - Unity gain
+     - Phase margin
+     - Period jitter
+     - N = 4, mean
+     - N = 10, mean
+   * - half
+     - 6.2 kHz
+     - 76.9 deg
+     - 280 ps
+     - 290 ppm
+     - 93.7 ppm
+   * - as run, 9.15 MHz/V
+     - 12.1 kHz
+     - 64.7 deg
+     - 414 ps
+     - 400 ppm
+     - 94.2 ppm
+   * - twice
+     - 22.2 kHz
+     - 45.2 deg
+     - 665 ps
+     - 561 ppm
+     - 94.4 ppm
+
+Where the noise comes from at tt (the deck that signoff sim wrote at tt, run directly with per-device noise summaries, 25 December), referred to I_OUT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 1 Hz, pA/√Hz
+     - 100 Hz
+     - 10 kHz
+   * - Comparator's copies and nMOS mirror, thermal
+     - 1.51
+     - 1.51
+     - 1.50
+   * - The same, flicker
+     - 10.9
+     - 1.09
+     - 0.11
+   * - MP1 and MP2, thermal
+     - 0.38
+     - 0.38
+     - 0.37
+   * - MP1 and MP2, flicker
+     - 10.8
+     - 1.08
+     - 0.11
+   * - Trimmed resistor, thermal
+     - 0.14
+     - 0.14
+     - 0.13
+   * - Trimmed resistor, flicker
+     - 0.29
+     - 0.04
+     - 0.004
+   * - Switched Cs, by hand
+     - 0.14
+     - 0.14
+     - 0.14
+   * - All devices of the deck
+     - 15.5
+     - 2.19
+     - 1.56
+
+The comparator's quarter-size copies set the white floor, and MP1, MP2 and the copies share the flicker, whose corner lies near 100 Hz. Over one WAKE interval the mean frequency wanders by about 0.04 % at N = 4 and 0.01 % at N = 10, an order under the trim and drift budgets. A lower floor would need more current in the copies, since the white part of S_y falls as 1/I, or larger MP1, MP2 and copy devices for the flicker part.
+
+What the estimate leaves out:
+
+- The ring's own noise, and that of the VCO's control stage and mirrors. The loop suppresses it by the magnitude of 1/(1+L) below its unity gain, and above that it passes straight to CLK. It is not estimated here, so the period jitter above is only the loop's share and a lower bound for the clock.
+- Flicker below 1 Hz in the means (the Allan figures start at 0.1 Hz).
+- The sampled nature of the converter beyond the white kT/C term: folding of the MP2 node's noise above f/2, and the loop's sampling delay, which is small at a unity gain near 1 % of f.
+- The non-overlap generator, the divider, the start-up aid, supply and substrate noise.
+- Layout parasitics and mismatch: the deck runs the schematics of the blocks, one nominal sample.
+
+Poly resistors in .noise (signoff sim blk_rnoise --corner tt, 25 December; the deck sets the temperature itself). Each resistor is one piece of the fixed part of kt_rtrim, alone, with one end grounded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - R at 0, 27 and 70 C
+     - R(70 C)/R(27 C), run and from the kit's tc1 and tc2
+     - Noise over 4kT·R, unbiased, at 0, 27 and 70 C
+   * - rsil, 0.5 by 183 um, 28 bends
+     - 65.78, 71.77 and 81.37 kohm
+     - 1.1339 and 1.1339
+     - 1.0000 at each
+   * - rhigh, 2.2 by 160 um
+     - 109.29, 102.75 and 92.99 kohm
+     - 0.9050 and 0.9050
+     - 1.0000 at each
+
+Both make their thermal noise in .noise and follow their temperature slopes, to the printed digits. The rhigh bar carrying 0.55 uA also makes body flicker noise, 8.56 times 4kT·R at 1 Hz and 1.014 times at 1 kHz. ngspice 45 refuses .noise under KLU, so both decks name the Sparse solver.

@@ -59,6 +59,7 @@ The tests, which also run our own check of two kit rules on the drawn core:
 | `make picture` | redraws doc/kt_core_layout.png |
 | `make power` | the power bench at tt, with a figure for each block's supply |
 | `make model` | the model bench at tt: block runs, the fit, the real-number model in Icarus and the transistor loop at 0, 27, 50 and 70 C |
+| `make noise` | the frequency noise estimate at tt from .noise, over one period and one WAKE interval (build/noise.log) |
 | `make trim-dc-seeds` | the trim steps over 30 mismatch seeds |
 | `make crossings` | each block's bench at four crossings of process, supply, temperature and passives (benches/crossings.toml) |
 
@@ -87,8 +88,8 @@ kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_co
 | rtl/ | the divider in SystemVerilog, its Yosys script and the netlist writer |
 | layout/ | the KLayout script that draws kt_core from the kit's PCells, our own check of two kit rules, and the script of the layout picture |
 | benches/ | ngspice decks of the transistor rows, the trim search (trim.py), and block benches under blocks/ |
-| kuttle_tick/ | the frequency extractor (freq.py), used by every bench as its post script |
-| tests/ | pytest tests of the extractor and the rule check, and planted faults under faults/ |
+| kuttle_tick/ | the frequency extractor (freq.py), used by every bench as its post script, and the noise arithmetic (noise.py), the noise bench's post script |
+| tests/ | pytest tests of the extractor, the noise arithmetic and the rule check, the noise tests' inputs under cases/, and planted faults under faults/ |
 | signoff/ | the sign-off configurations (kuttle_tick.toml for the whole clock, kt_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the design review table and the record of design failures |
 
