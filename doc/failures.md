@@ -220,3 +220,13 @@ One loop run on the extracted kt_core with the divider co-simulated, the deck th
 ## The planted comparator fault went uncaught on the extracted core
 
 In the CI run of 24 December the planted fault (tests/faults/swapped_copy_gates.patch, the gates of the comparator's two copy stacks swapped) left function_tt passing, so that run ended SIGNOFF FAIL. The patch edits spice/kt_comparator.spice, but the loop bench now simulates kt_core from its extracted layout, which the patch did not touch. The layout script reads the schematic netlists, so the fault now names `build = "make all"`, which redraws kt_core from the patched netlist before the row runs.
+
+## The first model fit missed the transistor loop by 2.3 %
+
+The model bench fits rtl/kuttle_tick_model.sv from block runs at the corner and compares it with the transistor loop at code 32 over 0, 27, 50 and 70 C (benches/model.py). Its first version, at tt, gave 1.0898, 1.0670, 1.0672 and 1.0820 MHz against 1.0653, 1.0683, 1.0691 and 1.0681 MHz from the loop, 2.30 % against the 0.3 % row (signoff sim model, 25 December). Three causes were found and mended, one at a time.
+
+- MP2's current is read from V(NC) through the fitted diode law, so the law's error goes into the effective Cs and into the comparator's balance ratio RHO. With BETA and V_T linear in temperature the law was 0.3 % off at 0 and 70 C, and the temperature laws of Cs and RHO could not follow it. BETA now follows (T / 300.15 K)^m and V_T and RHO are quadratic, and the model reproduces the block runs' balance within 0.01 % at all four temperatures.
+- The node NC settles with a time constant near 5 us after the operating point, not the 1.5 us of MP2 and C_B alone, so the kt_core runs, averaged from 13 to 25 us, read the balance 0.2 % off. They now run 55 us and average from 40 us. The transistor loop from the model's lock rings for about 40 us (1 to 2 % fast in its first 10 us), so it now settles for 50 us before its 60 periods.
+- Cs charges through sw1 slowly at slow_cold, where sw1 has about 0.1 V of overdrive, so the charge per period depends on how long PHI1 lasts. Clean phases of equal length put the model 0.31 % above the loop at slow_cold, 0 C, where the VCO's CLK is high for a little more than half the period. Two kt_core runs at slow_cold and 27 C moved the balance by -0.21 % for 52 % instead of 50 % of the period on PHI1 (direct runs, 25 December). The VCO runs now measure CLK's duty cycle, and the kt_core runs keep it.
+
+The same bench with a real non-overlap generator clocked by a clean CLK in place of the clean phases gave the same balance within 0.002 % at tt and 27 C, so the generator itself does not need to be in the block runs.
