@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/kuttle_tick.toml
 
-.PHONY: all rtrim check-generated test loop power model noise trim-dc-seeds crossings signoff pending clean layout core-signoff check-rules picture
+.PHONY: all rtrim check-generated test loop power model noise trim-dc-seeds crossings flow signoff pending clean layout core-signoff check-rules picture
 
 all: rtrim divider layout
 
@@ -78,6 +78,10 @@ crossings: all
 	$(SIGNOFF) sim benches/crossings.toml core_dc blk_f2i blk_vco blk_nonoverlap blk_divider startup \
 	  --corner $(CROSSINGS) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# DIVIDER FLOW, OUTSIDE SIGN-OFF
+flow:
+	$(PYTHON) flow/run.py
 
 # SIGN-OFF
 signoff: all

@@ -38,7 +38,15 @@ From signoff's spec/table.md and spec/values.csv of the CI run of 25 December (`
 | function_corners | locked, WAKE every 16 periods | locked at every corner | all three | met |
 | stability | at most 20 % | 10.9 % (4.1 to 10.9) | slow_cold | met |
 | supply_step (own row) | at most 25 us | 58.4 us | slow_cold, 0 C | missed, pending |
-| model_agreement, divider rows | | none | | not built yet, pending |
+| model_agreement, divider_bench | | none | | not built yet, pending |
+
+The divider's flow rows came after that CI run. One `signoff sim signoff/kuttle_tick.toml flow` on 25 December (2 min 40 s of wall time on two threads) met all three. The flow times the routed divider in one session for each corner, with only that corner's Liberty loaded.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| divider_route | at most 0 | 0 routing, antenna and DRC violations | routed divider, the flow's KLayout deck without density rules | met |
+| divider_setup | at least 0 ns | 18.756 ns (19.366 at fast) | slow Liberty, the 20 ns bound on the asynchronous inputs | met |
+| divider_hold | at least 0 ns | 0.058 ns (0.291 at slow) | fast Liberty, stage 8's toggle path | met |
 
 ## Use
 
@@ -61,6 +69,7 @@ The tests, which also run our own check of two kit rules on the drawn core:
 | `make model` | the model bench at tt: block runs, the fit, the real-number model in Icarus and the transistor loop at 0, 27, 50 and 70 C |
 | `make noise` | the frequency noise estimate at tt from .noise, over one period and one WAKE interval (build/noise.log) |
 | `make trim-dc-seeds` | the trim steps over 30 mismatch seeds |
+| `make flow` | the divider through the kit's stock ORFS flow on two threads, printing its routing and DRC violations and its worst setup and hold slack over the slow and fast corners (results in build/flow) |
 | `make crossings` | each block's bench at four crossings of process, supply, temperature and passives (benches/crossings.toml) |
 
 ## Layout
@@ -89,10 +98,11 @@ kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_co
 | layout/ | the KLayout script that draws kt_core from the kit's PCells, our own check of two kit rules, and the script of the layout picture |
 | benches/ | ngspice decks of the transistor rows, the trim search (trim.py), and block benches under blocks/ |
 | kuttle_tick/ | the frequency extractor (freq.py), used by every bench as its post script, and the noise arithmetic (noise.py), the noise bench's post script |
-| tests/ | pytest tests of the extractor, the noise arithmetic and the rule check, the noise tests' inputs under cases/, and planted faults under faults/ |
+| tests/ | pytest tests of the extractor, the noise arithmetic, the flow's report readers and the rule check, their inputs under cases/, and planted faults under faults/ |
+| flow/ | the divider's ORFS configuration and SDC, its timing script for one corner, and run.py, which runs the flow and reads its reports |
 | signoff/ | the sign-off configurations (kuttle_tick.toml for the whole clock, kt_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the design review table and the record of design failures |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with the kit's standard cells, KLayout with the kit's PCells (and a Python that holds the klayout module, $PYTHON_EXE), Magic and Netgen for the extraction and LVS that signoff runs, Icarus Verilog (iverilog, and ngspice's ivlng) for the divider's co-simulation in the loop bench, Python 3 with numpy and pytest, and make. `.ci/run` installs numpy and pytest with pip.
+The project needs `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with the kit's OSDI models, Yosys with the kit's standard cells, KLayout with the kit's PCells (and a Python that holds the klayout module, $PYTHON_EXE), Magic and Netgen for the extraction and LVS that signoff runs, Icarus Verilog (iverilog, and ngspice's ivlng) for the divider's co-simulation in the loop bench, OpenROAD and ORFS (named by $FLOW_HOME) for the divider's flow, Python 3 with numpy and pytest, and make. `.ci/run` installs numpy and pytest with pip.
