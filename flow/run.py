@@ -5,6 +5,7 @@ setup_slack_ns and hold_slack_ns, or exits non-zero."""
 import argparse
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -22,8 +23,9 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-FLOW_SECONDS = 1200
-STEP_SECONDS = 300
+# Within the bench's 10 minutes: the flow takes about 2.5 minutes and each later step seconds.
+FLOW_SECONDS = 420
+STEP_SECONDS = 60
 
 
 def fail(message):
@@ -34,14 +36,19 @@ def run(command, log, seconds, cwd, env=None):
     """One tool run with its output in log; exit on a failure or a time-out."""
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=seconds)
-        except subprocess.TimeoutExpired:
-            fail(f"{command[0]} passed {seconds} s, see {log}")
+            process = subprocess.Popen(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT,
+                                       start_new_session=True)
         except OSError as error:
             fail(f"{command[0]} did not start: {error}")
-    if result.returncode != 0:
-        fail(f"{command[0]} exited with {result.returncode}, see {log}")
+        try:
+            code = process.wait(timeout=seconds)
+        except subprocess.TimeoutExpired:
+            # make leaves its OpenROAD runs behind unless the whole group goes.
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            fail(f"{command[0]} passed {seconds} s, see {log}")
+    if code != 0:
+        fail(f"{command[0]} exited with {code}, see {log}")
 
 
 def main():

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases" / "flow"
 sys.path.insert(0, str(ROOT / "flow"))
 
 import reports  # noqa: E402
+import run  # noqa: E402
 
 
 def case(name):
@@ -125,3 +126,16 @@ def test_run_refuses_the_source_tree():
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "source tree" in result.stderr
+
+
+def test_time_out_fails_and_stops_the_group(tmp_path):
+    log = tmp_path / "sleep.log"
+    with pytest.raises(SystemExit, match="passed 1 s"):
+        run.run(["bash", "-c", "sleep 20 & sleep 20"], log, 1, tmp_path)
+    left = subprocess.run(["pgrep", "-f", "^sleep 20$"], capture_output=True, text=True).stdout
+    assert not left.strip()
+
+
+def test_failed_step_fails(tmp_path):
+    with pytest.raises(SystemExit, match="exited with 2"):
+        run.run(["bash", "-c", "exit 2"], tmp_path / "step.log", 10, tmp_path)

@@ -40,7 +40,7 @@ From signoff's spec/table.md and spec/values.csv of the CI run of 25 December (`
 | supply_step (own row) | at most 25 us | 58.4 us | slow_cold, 0 C | missed, pending |
 | model_agreement, divider_bench | | none | | not built yet, pending |
 
-The divider's flow rows came after that CI run. One `signoff sim signoff/kuttle_tick.toml flow` on 25 December (2 min 40 s of wall time on two threads) met all three. The flow times the routed divider in one session for each corner, with only that corner's Liberty loaded.
+The divider's flow rows came after that CI run. One `signoff sim signoff/kuttle_tick.toml flow` on 25 December (2 min 44 s of wall time on two threads) met all three. The flow times the routed divider in one session for each corner, with only that corner's Liberty loaded.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
