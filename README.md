@@ -78,6 +78,12 @@ kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_co
 
 ![kt_core layout](doc/kt_core_layout.png)
 
+## Divider bench
+
+The divider's bench (benches/divider_bench.sv) clocks kt_divider from the real-number model at code 32, and counts CLK periods rather than time, since the model's period moves through its start-up. It walks NSEL through every code from 0 to 15, pulses RST_N at every phase of a 32-period count with its edges at several points between CLK edges, changes NSEL at every phase, and moves NSEL one pin at a time, 3 ns apart, across each sampling edge of the old interval in changes between 7 and 8. Every interval must be exactly 2^N of the code that the sampling rule in the RTL gives at that point, and WAKE must be one period wide. The reset test (benches/divider_reset.sv) starts with every flop unknown and fails on any X or Z on WAKE once the release has settled. benches/divider.py runs both on the RTL and on the gate-level netlist with the kit's cell models, and prints the sum of their failures.
+
+The kit's cell models have no delays, and Icarus does not run their timing checks, so the gate-level runs judge the netlist's logic and event order but not its timing.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -94,11 +100,11 @@ kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_co
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written SPICE subcircuit a block, and gen_rtrim.py, which writes kt_rtrim.spice |
-| rtl/ | the divider in SystemVerilog, its Yosys script and the netlist writer |
+| rtl/ | the divider in SystemVerilog, its Yosys script and the netlist writer, and the clock's real-number model (kuttle_tick_model.sv) |
 | layout/ | the KLayout script that draws kt_core from the kit's PCells, our own check of two kit rules, and the script of the layout picture |
-| benches/ | ngspice decks of the transistor rows, the trim search (trim.py), and block benches under blocks/ |
-| kuttle_tick/ | the frequency extractor (freq.py), used by every bench as its post script, and the noise arithmetic (noise.py), the noise bench's post script |
-| tests/ | pytest tests of the extractor, the noise arithmetic, the flow's report readers and the rule check, their inputs under cases/, and planted faults under faults/ |
+| benches/ | ngspice decks of the transistor rows, the trim search (trim.py), the model bench (model.py), the divider's self-checking Icarus bench and reset test (divider.py), and block benches under blocks/ |
+| kuttle_tick/ | the frequency extractor (freq.py), used by every bench as its post script, the model's fit from block runs (model_fit.py), and the noise arithmetic (noise.py), the noise bench's post script |
+| tests/ | pytest tests of the extractor, the model's fit, the noise arithmetic, the flow's report readers, the divider bench's log reader and the rule check, their inputs under cases/, and planted faults under faults/ |
 | flow/ | the divider's ORFS configuration and SDC, its timing script for one corner, and run.py, which runs the flow and reads its reports |
 | signoff/ | the sign-off configurations (kuttle_tick.toml for the whole clock, kt_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the design review table and the record of design failures |
