@@ -140,9 +140,10 @@ def load_table(path, names):
 
 # KT_CORE ON CLEAN PHASES
 
-def core_run(work, header, netlist, vdd, temp, f_hz, v_start):
+def core_run(work, header, netlist, vdd, temp, f_hz, v_start, duty):
     period = 1 / f_hz
-    high = period / 2 - GAP - EDGE
+    high = duty * period - GAP - EDGE
+    low = (1 - duty) * period - GAP - EDGE
     first = CORE_AVERAGE_FROM
     count = int((CORE_RUN - first) / period)
     last = first + count * period
@@ -153,9 +154,10 @@ def core_run(work, header, netlist, vdd, temp, f_hz, v_start):
         f"VDD VDD 0 {vdd}",
         "XCORE T5 T4 T3 T2 T1 T0 PHI1 PHI2 VCTRL VDD 0 kt_core",
         *code_pins(CODE),
-        "* PHASES AS KT_NONOVERLAP MAKES THEM, THROUGH ITS OUTPUT RESISTANCE, WITH THE START-UP AID AS LOAD",
+        "* PHASES AS KT_NONOVERLAP MAKES THEM FROM THE VCO'S CLK, THROUGH ITS OUTPUT RESISTANCE, WITH THE START-UP",
+        "* AID AS LOAD. Cs charges slowly through sw1 at the slow corner, so PHI1 keeps the VCO's duty cycle.",
         f"VP1 P1 0 PULSE(0 {vdd} {GAP} {EDGE} {EDGE} {high} {period})",
-        f"VP2 P2 0 PULSE(0 {vdd} {period / 2 + GAP} {EDGE} {EDGE} {high} {period})",
+        f"VP2 P2 0 PULSE(0 {vdd} {duty * period + GAP} {EDGE} {EDGE} {low} {period})",
         "RP1 P1 PHI1 2k",
         "RP2 P2 PHI2 2k",
         "CP1 PHI1 0 10f",
@@ -174,6 +176,22 @@ def core_run(work, header, netlist, vdd, temp, f_hz, v_start):
     log = run_deck(work, name, "\n".join(lines), f"kt_core at {temp} C")
     values = echoed(log, ("i_vctrl", "v_nc"), name)
     return f_hz, values["v_nc"], values["i_vctrl"]
+
+
+def core_pairs(pool, work, header, netlist, vdd, centre, v_start, vco_points):
+    """kt_core runs on either side of centre[temp], at the VCO's duty cycle there."""
+    jobs = {(temp, offset): pool.submit(core_run, work, header, netlist, vdd, temp, f * (1 + offset), v_start[temp],
+                                        duty_at(vco_points[temp], f))
+            for temp, f in centre.items() for offset in CLOCK_OFFSETS}
+    return {temp: [jobs[(temp, offset)].result() for offset in CLOCK_OFFSETS] for temp in centre}
+
+
+def balance_hz(points):
+    """Clock frequency at which the comparator's mean current into VCTRL crosses zero."""
+    (f1, _, i1), (f2, _, i2) = sorted(points)[:2]
+    if i2 == i1:
+        sys.exit("model: kt_core's current into VCTRL does not change with the clock")
+    return f1 + (f2 - f1) * -i1 / (i2 - i1)
 
 
 # VCO OVER VCTRL
@@ -213,13 +231,26 @@ def vco_run(work, header, netlist, supply, temp):
     run_deck(work, name, "\n".join(lines), f"kt_vco at {supply} V, {temp} C")
     table = load_table(work / f"{name}.dat", ["time", "v(clk)"])
     rising = freq.edges(table["time"], table["v(clk)"], 0.3 * supply, 0.7 * supply)
+    falling = freq.edges(table["time"], table["v(clk)"], 0.3 * supply, 0.7 * supply, rising=False)
     curve = []
     for k, vsg in enumerate(list(VCO_VSG) + [supply]):
         stop = (k + 1) * VCO_PLATEAU
         inside = rising[(rising > stop - 4e-6) & (rising < stop)]
-        f_hz = (inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else 0.0
-        curve.append((round(vsg, 4), f_hz))
+        f_hz, duty = 0.0, 0.5
+        if inside.size >= 2:
+            f_hz = (inside.size - 1) / (inside[-1] - inside[0])
+            ends = falling[(falling > inside[0]) & (falling < inside[-1])]
+            duty = float(np.mean(ends - inside[:ends.size])) * f_hz if ends.size else 0.5
+        curve.append((round(vsg, 4), f_hz, duty))
     return curve
+
+
+def duty_at(curve, f_hz):
+    """CLK's high share at f_hz, by linear interpolation over the running points of a VCO run."""
+    points = sorted((f, duty) for _, f, duty in curve if f > 0)
+    if not points:
+        sys.exit("model: the VCO never ran")
+    return float(np.interp(f_hz, [f for f, _ in points], [duty for _, duty in points]))
 
 
 # MODEL IN ICARUS
@@ -334,22 +365,25 @@ def main():
     guess = {temp: 1 / (model_fit.resistance(params, CODE, temp) * CS_GUESS) for temp in TEMPS}
     v_start = {temp: model_fit.bias(params, vdd, model_fit.resistance(params, CODE, temp), temp)[1] for temp in TEMPS}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        cores = {(temp, offset): pool.submit(core_run, work, header, netlist, vdd, temp,
-                                             guess[temp] * (1 + offset), v_start[temp])
-                 for temp in TEMPS for offset in CLOCK_OFFSETS}
         curves = {temp: pool.submit(vco_run, work, header, netlist, vdd, temp) for temp in TEMPS}
         supply_curve = pool.submit(vco_run, work, header, netlist, vdd - 0.1, 27)
-        core_points = {temp: [cores[(temp, offset)].result() for offset in CLOCK_OFFSETS] for temp in TEMPS}
         vco_points = {temp: job.result() for temp, job in curves.items()}
         supply_points = supply_curve.result()
+        core_points = core_pairs(pool, work, header, netlist, vdd, guess, v_start, vco_points)
+        # A guess far from the balance is run again about the balance that it points to.
+        balance = {temp: balance_hz(points) for temp, points in core_points.items()}
+        again = {temp: f for temp, f in balance.items()
+                 if not min(p[0] for p in core_points[temp]) <= f <= max(p[0] for p in core_points[temp])}
+        if again:
+            core_points.update(core_pairs(pool, work, header, netlist, vdd, again, v_start, vco_points))
 
     # FIT
     try:
         params.update(model_fit.converter(core_points, params, vdd))
-        top = dict(vco_points[27])[round(vdd, 4)]
-        params.update(model_fit.vco({temp: points[:-1] for temp, points in vco_points.items()},
+        top = dict((vsg, f) for vsg, f, _ in vco_points[27])[round(vdd, 4)]
+        params.update(model_fit.vco({temp: [(vsg, f) for vsg, f, _ in points[:-1]] for temp, points in vco_points.items()},
                                     {temp: model_fit.lock_hz(params, vdd, CODE, temp) for temp in TEMPS},
-                                    supply_points[:-1], 0.1, top))
+                                    [(vsg, f) for vsg, f, _ in supply_points[:-1]], 0.1, top))
     except model_fit.FitError as error:
         sys.exit(f"model: {error}")
 
