@@ -20,7 +20,7 @@ def spiceinit(work, init, who):
     (work / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def inline(text, root):
+def inline(text, root, work):
     """A deck's text with project paths made absolute and bench subcircuits inlined.
 
     A command bench writes its decks into sign-off's run folder, so `.include spice/...` and
@@ -29,8 +29,28 @@ def inline(text, root):
     """
     text = re.sub(r"^\.include (spice|build)/", rf".include {root}/\1/", text, flags=re.M)
     return re.sub(r"^\.include benches/(\S+)$",
-                  lambda match: (root / "benches" / match.group(1)).read_text().replace("$ROOT", str(root)),
+                  lambda match: cosim_links((root / "benches" / match.group(1)).read_text(), root, work)
+                  .replace("$ROOT", str(root)),
                   text, flags=re.M)
+
+
+def cosim_links(text, root, work):
+    """d_cosim programs under $ROOT named through a link in work, relative to it.
+
+    ngspice lowercases the whole .model line, sim_args included, so a checkout path with capitals
+    would name a file that does not exist. The run folder's link has a lowercase name instead.
+    """
+    def link(match):
+        target = root / match.group(1)
+        name = target.name.lower()
+        path = work / name
+        if path.is_symlink() or path.exists():
+            if path.resolve() != target.resolve():
+                sys.exit(f"{path} already names another file than {target}")
+        else:
+            path.symlink_to(target)
+        return f'sim_args=["./{name}"]'
+    return re.sub(r'sim_args=\["\$ROOT/([^"]+)"\]', link, text)
 
 
 def ngspice(deck, work, log, who):

@@ -321,7 +321,7 @@ def loop_run(work, header, netlist, vdd, temp, state):
     deck = [
         f"kuttle-tick model: transistor loop at code {CODE}, {temp} C, from the model's lock",
         f".include {header}", f".temp {temp}", f".include {netlist}",
-        kit.inline(".include spice/kuttle_tick.spice\n.include benches/divider_pins.spice\n", ROOT),
+        kit.inline(".include spice/kuttle_tick.spice\n.include benches/divider_pins.spice\n", ROOT, work),
         f"VDD VDD 0 {vdd}",
         "XTOP T5 T4 T3 T2 T1 T0 N3 N2 N1 N0 RSTN CLK WAKE VDD 0 kuttle_tick",
         *code_pins(CODE),

@@ -53,7 +53,7 @@ def run(name, deck, work, includes, names):
     body = deck.read_text().split("\n", 1)[1]
     path.write_text("\n".join([f"kuttle-tick power, {name} run"]
                               + [f".include {include}" for include in includes]
-                              + [kit.inline(body, ROOT), ""]))
+                              + [kit.inline(body, ROOT, work), ""]))
     log = work / f"{name}.log"
     text = kit.ngspice(path, work, log, f"power, {name} run")
     figures = {}

@@ -32,7 +32,7 @@ def environment(name):
     return value
 
 
-def loop_body():
+def loop_body(work):
     """The loop deck's circuit and pins, without its title, control block and schematic kt_core."""
     text = LOOP_DECK.read_text()
     core = ".include spice/kt_core.spice\n"
@@ -46,7 +46,7 @@ def loop_body():
     if not tran:
         sys.exit("trim: the loop deck has no transient")
     settings = re.findall(r"^set .*$", control[:tran.start()], re.M)
-    return kit.inline(text[start:stop], ROOT), settings, tran.group(0)
+    return kit.inline(text[start:stop], ROOT, work), settings, tran.group(0)
 
 
 def loop_window():
@@ -73,7 +73,7 @@ def with_code(body, code):
 
 
 def run(code, temp, work, header, netlist):
-    body, settings, tran = loop_body()
+    body, settings, tran = loop_body(work)
     name = f"code{code}_t{temp}"
     deck = work / f"{name}.sp"
     data = work / f"{name}.dat"

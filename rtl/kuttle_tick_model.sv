@@ -18,17 +18,17 @@ module kuttle_tick_model #(
   parameter real VT_TC2   = -1.21e-6,   // V/K^2
 
   // CONVERTER AND FILTER
-  parameter real CS_F     = 1.0374e-12, // effective Cs at 27 C
-  parameter real CS_TC1   = -6.28e-5,
-  parameter real CS_TC2   = 2.29e-6,
+  parameter real CS_F     = 1.0391e-12, // effective Cs at 27 C
+  parameter real CS_TC1   = -7.88e-5,
+  parameter real CS_TC2   = 2.41e-6,
   // C_B, Cc and the start-up aid are the schematic's values, not fitted
   parameter real CB_F     = 6.9e-12,
 
   // COMPARATOR
   parameter real KM       = 0.239,      // copy ratio of both stacks
   parameter real RHO      = 0.9920,     // I_OUT / I_BIAS at balance, 27 C
-  parameter real RHO_TC1  = -6.48e-5,
-  parameter real RHO_TC2  = 1.63e-6,
+  parameter real RHO_TC1  = -6.49e-5,
+  parameter real RHO_TC2  = 1.65e-6,
   parameter real CC_F     = 10.0e-12,
 
   // VCO

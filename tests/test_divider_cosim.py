@@ -11,6 +11,9 @@ if str(ROOT) not in sys.path:
 
 from kuttle_tick import freq  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import kit  # noqa: E402
+
 COSIM = ROOT / "benches" / "divider_cosim.spice"
 COMPILED = ROOT / "build" / "divider" / "kt_divider_cosim.vvp"
 VDD = 1.2
@@ -42,9 +45,10 @@ def simulate(tmp_path, code, release=3.2e-6, stop=120e-6):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found")
 
-    # The subcircuit names the compiled netlist under $ROOT, as sign-off expands it.
+    # The subcircuit names the compiled netlist through a link in the run folder, as the command
+    # benches do, since ngspice lowercases the path.
     subcircuit = tmp_path / "divider_cosim.spice"
-    subcircuit.write_text(COSIM.read_text().replace("$ROOT", str(ROOT)))
+    subcircuit.write_text(kit.cosim_links(COSIM.read_text(), ROOT, tmp_path).replace("$ROOT", str(ROOT)))
     pins = "\n".join(f"RN{bit} {'VDD' if code >> bit & 1 else '0'} N{bit} 1k" for bit in range(4))
     deck = tmp_path / "divider.sp"
     deck.write_text(DECK.format(interval_log2=code, vdd=VDD, subcircuit=subcircuit,
@@ -75,3 +79,17 @@ def test_wake_every_32_periods_at_code_5(tmp_path):
 def test_no_wake_while_held_in_reset(tmp_path):
     data = simulate(tmp_path, 4, release=1.0, stop=60e-6)
     assert data["v(wake)"].max() < 0.1 * VDD
+
+
+def test_cosim_program_is_named_by_a_lowercase_link(tmp_path):
+    text = '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/divider/Kt_Divider.vvp"]\n'
+    root = tmp_path / "Project"
+    work = tmp_path / "run"
+    work.mkdir()
+    linked = kit.cosim_links(text, root, work)
+    assert 'sim_args=["./kt_divider.vvp"]' in linked
+    assert (work / "kt_divider.vvp").readlink() == root / "build/divider/Kt_Divider.vvp"
+    # A second deck in the same folder reuses the link, and a clash is refused.
+    assert kit.cosim_links(text, root, work) == linked
+    with pytest.raises(SystemExit):
+        kit.cosim_links(text, tmp_path / "Other", work)
