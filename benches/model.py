@@ -83,6 +83,16 @@ def code_pins(code, supply="VDD"):
     return lines
 
 
+def clk_control(name, tran):
+    return [".control", "save v(clk)", tran, "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.dat v(clk)", ".endc", ".end", ""]
+
+
+def clk_run(work, name, lines, who):
+    """Run a deck that writes CLK to name.dat, and return its table."""
+    run_deck(work, name, "\n".join(lines), who)
+    return load_table(work / f"{name}.dat", ["time", "v(clk)"])
+
 # BIAS AND TRIMMED ARRAY
 
 def dc_runs(work, header, netlist, vdd):
@@ -222,14 +232,8 @@ def vco_run(work, header, netlist, supply, temp):
         "CWP2 PHI2 0 10f",
         "CWCK CLK 0 31f",
         ".ic v(xvco.a6)=0",
-        ".control",
-        "save v(clk)",
-        f"tran 5n {end}",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {name}.dat v(clk)",
-        ".endc", ".end", ""]
-    run_deck(work, name, "\n".join(lines), f"kt_vco at {supply} V, {temp} C")
-    table = load_table(work / f"{name}.dat", ["time", "v(clk)"])
+        *clk_control(name, f"tran 5n {end}")]
+    table = clk_run(work, name, lines, f"kt_vco at {supply} V, {temp} C")
     rising = freq.edges(table["time"], table["v(clk)"], 0.3 * supply, 0.7 * supply)
     falling = freq.edges(table["time"], table["v(clk)"], 0.3 * supply, 0.7 * supply, rising=False)
     curve = []
@@ -328,14 +332,8 @@ def loop_run(work, header, netlist, vdd, temp, state):
         "RN3 N3 0 1k", "RN2 VDD N2 1k", "RN1 N1 0 1k", "RN0 N0 0 1k", "RRST RSTN 0 1k",
         f".ic v(xtop.vctrl)={state['vctrl']:.5f} v(xtop.xcore.nr)={state['v_r']:.5f} "
         f"v(xtop.xcore.nc)={state['v_nc']:.5f} v(xtop.xvco.a6)=0 v(xtop.xsu.p)=0",
-        ".control",
-        "save v(clk)",
-        f"tran 20n {stop:.4e}",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {name}.dat v(clk)",
-        ".endc", ".end", ""]
-    run_deck(work, name, "\n".join(deck), f"loop at {temp} C")
-    table = load_table(work / f"{name}.dat", ["time", "v(clk)"])
+        *clk_control(name, f"tran 20n {stop:.4e}")]
+    table = clk_run(work, name, deck, f"loop at {temp} C")
     try:
         figures = freq.measure(table["time"], table["v(clk)"], vdd, LOOP_SETTLE, periods=LOOP_PERIODS,
                                min_cycles=LOOP_PERIODS, tol_pct=LOCK_TOL_PCT)

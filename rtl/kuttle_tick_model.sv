@@ -60,7 +60,6 @@ module kuttle_tick_model #(
   real i_out;
   real f_hz;
   real half_ns;
-  bit  powered;
   bit  armed;
   int  cycles;
 
@@ -146,29 +145,24 @@ module kuttle_tick_model #(
   // CLOCK
   // A dead supply discharges nothing: Cc and C_B hold VCTRL and NC at VDD through the ramp,
   // so the ring stands still until the start-up aid pulls VCTRL down.
-  initial begin
+  task automatic dead_supply();
     CLK      = 1'b0;
-    powered  = 1'b0;
     armed    = 1'b1;
     cycles   = 0;
     vsg_nc   = 0.0;
     vsg_ctrl = 0.0;
-    vctrl    = 0.0;
+    vctrl    = VDD;
     f_hz     = 0.0;
+  endtask
+
+  initial begin
+    dead_supply();
     forever begin
       if (VDD < VDD_ON) begin
-        CLK      = 1'b0;
-        powered  = 1'b0;
-        armed    = 1'b1;
-        cycles   = 0;
-        vsg_nc   = 0.0;
-        vsg_ctrl = 0.0;
-        vctrl    = VDD;
-        f_hz     = 0.0;
+        dead_supply();
         #(STEP_NS);
       end else begin
-        powered = 1'b1;
-        f_hz    = vco_hz(vsg_ctrl, VDD, TEMP);
+        f_hz = vco_hz(vsg_ctrl, VDD, TEMP);
         if (f_hz <= 0.0) begin
           advance(STEP_NS);
           #(STEP_NS);

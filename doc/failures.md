@@ -230,3 +230,9 @@ The model bench fits rtl/kuttle_tick_model.sv from block runs at the corner and 
 - Cs charges through sw1 slowly at slow_cold, where sw1 has about 0.1 V of overdrive, so the charge per period depends on how long PHI1 lasts. Clean phases of equal length put the model 0.31 % above the loop at slow_cold, 0 C, where the VCO's CLK is high for a little more than half the period. Two kt_core runs at slow_cold and 27 C moved the balance by -0.21 % for 52 % instead of 50 % of the period on PHI1 (direct runs, 25 December). The VCO runs now measure CLK's duty cycle, and the kt_core runs keep it.
 
 The same bench with a real non-overlap generator clocked by a clean CLK in place of the clean phases gave the same balance within 0.002 % at tt and 27 C, so the generator itself does not need to be in the block runs.
+
+## The divider's flow crashed on its ripple clocks
+
+The flow script (flow/run.py) runs the kit's stock ORFS flow on kt_divider and then times the routed design at the slow and the fast Liberty corner, one OpenROAD session each. Declaring the ripple stages' divided clocks in the SDC from the start crashed clock tree synthesis with a segmentation fault in OpenROAD, even with the clock on the inverter after a register, and four or more chained stage clocks crashed timing-driven placement. The SDC now creates the divided clocks only once the tree is built, so the registers behind them are untimed until then.
+
+With both corners loaded in one session, the repair after the clock tree saw -2.561 ns of hold slack at stage 8's data pin, which it could not mend, and it left eight delay cells in the netlist (6.7 % of the area). Timed one corner a session, that path has +0.058 ns. We kept the cells, since the routed netlist with them meets both rows. The flow's DRC counts no density rules, because the block's fill comes with the chip's. The deck finds 15 density items over the 107 um block when they are counted. Figures are from `signoff sim signoff/kuttle_tick.toml flow` (25 December): 0 violations, 18.756 ns of setup slack and 0.058 ns of hold slack.
