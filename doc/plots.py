@@ -139,6 +139,7 @@ def supply(spec, out):
     time, f_mhz = periods(spec / "supply" / "slow_cold_temp_0" / "periods.csv")
     axes.plot(time, f_mhz, color=COLOURS["slow_cold"], linewidth=1)
     axes.set_xlim(150, 620)
+    axes.set_ylim(0.6, 1.0)
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("f of each period (MHz)")
     axes.set_title("slow_cold process, 0 C")

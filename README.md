@@ -20,7 +20,7 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-From signoff's spec/table.md and spec/values.csv of the CI run of 25 December (`.ci/run` on a clean clone of the commit that brings the two-run power bench; 5065 s of wall time on 8 cores, no other runs of ours on the machine). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up and stability benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, every failure on the pending list, and the planted comparator fault was caught. Every figure below is the same as in the CI run of 24 December except power, which that run did not measure. Rows that are missed or have no figure stand in signoff/pending with their reasons.
+From the bench outputs and sign-off's report of the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up, stability and model benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with every failure on the pending list, and each of the four planted faults was caught by its row. The figures of the rows that the earlier runs also had are the same as in the CI runs of 24 and 25 December. Rows that are missed stand in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner, the noise estimate and the main curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -38,15 +38,11 @@ From signoff's spec/table.md and spec/values.csv of the CI run of 25 December (`
 | function_corners | locked, WAKE every 16 periods | locked at every corner | all three | met |
 | stability | at most 20 % | 10.9 % (4.1 to 10.9) | slow_cold | met |
 | supply_step (own row) | at most 25 us | 58.4 us | slow_cold, 0 C | missed, pending |
-| model_agreement, divider_bench | | none | | not built yet, pending |
-
-The divider's flow rows came after that CI run. One `signoff sim signoff/kuttle_tick.toml flow` on 25 December (2 min 44 s of wall time on two threads) met all three. The flow times the routed divider in one session for each corner, with only that corner's Liberty loaded.
-
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| divider_route | at most 0 | 0 routing, antenna and DRC violations | routed divider, the flow's KLayout deck without density rules | met |
-| divider_setup | at least 0 ns | 18.756 ns (19.366 at fast) | slow Liberty, the 20 ns bound on the asynchronous inputs | met |
-| divider_hold | at least 0 ns | 0.058 ns (0.291 at slow) | fast Liberty, stage 8's toggle path | met |
+| model_agreement | at most 0.3 % | 0.143 % (0.063 to 0.143) | slow_cold | met |
+| divider_bench | 0 failures | 0, bench and reset test on the RTL and the gate-level netlist | tt | met |
+| divider_route | 0 violations | 0 routing, antenna and DRC violations | routed divider, the flow's KLayout deck without density rules | met |
+| divider_setup | at least 0 ns | 18.756 ns (19.366 at fast) | slow Liberty, 5 % derate, the 20 ns bound on the asynchronous inputs | met |
+| divider_hold | at least 0 ns | 0.058 ns (0.291 at slow) | fast Liberty, 5 % derate, stage 8's toggle path | met |
 
 ## Use
 
