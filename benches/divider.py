@@ -67,7 +67,7 @@ def compile_run(work, name, top, paths):
     log = work / f"{name}.compile.log"
     program.unlink(missing_ok=True)
     with open(log, "w") as handle:
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top] + [str(path) for path in paths],
+        result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(program), "-s", top] + [str(path) for path in paths],
                                 cwd=work, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not program.is_file():
         # The kit's models draw "sorry" notes about ifnone paths, which are harmless.

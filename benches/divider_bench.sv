@@ -6,29 +6,9 @@ module divider_bench;
   localparam realtime WATCHDOG = 300e6;  // ns, 300 ms
   localparam int      SHOWN    = 50;     // failures printed in full
 
-  // CLOCK AND DIVIDER
-  real        vdd = 0.0;
-  logic       clock;
-  logic       rst_n;
-  logic [3:0] nsel = 4'd4;
-  wire        wake;
+  `include "divider_harness.svh"
 
-  kuttle_tick_model clock_model (.TRIM(6'd32), .VDD(vdd), .TEMP(27.0), .CLK(clock));
-
-  kt_divider dut (
-    .CLK   (clock),
-    .RST_N (rst_n),
-    .NSEL3 (nsel[3]),
-    .NSEL2 (nsel[2]),
-    .NSEL1 (nsel[1]),
-    .NSEL0 (nsel[0]),
-    .WAKE  (wake)
-  );
-
-  // CLK PERIODS
-  int      edges;         // rising CLK edges so far
-  realtime edge_time;     // last rising edge
-  realtime period;        // last whole period
+  // CLK EDGES
   int      skew_edge = -1;
   int      pins_moved;
   int      split_seen;
@@ -39,15 +19,6 @@ module divider_bench;
     edges++;
     if (edges == skew_edge) split_seen = pins_moved;
   end
-
-  // RESULTS
-  int failures;
-  int checks;
-
-  task automatic fail(input string what);
-    failures++;
-    if (failures <= SHOWN) $display("FAIL edge %0d, %0.3f us: %s", edges, $realtime / 1e3, what);
-  endtask
 
   // EXPECTED INTERVALS
   // The ripple stages below 4 are cleared only by reset, so stage 3 rises on the

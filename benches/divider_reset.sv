@@ -7,44 +7,14 @@ module divider_reset;
   localparam realtime WATCHDOG = 5e6;    // ns, 5 ms
   localparam int      SHOWN    = 50;     // failures printed in full
 
-  // CLOCK AND DIVIDER
-  real        vdd = 0.0;
-  logic       clock;
-  logic       rst_n;
-  logic [3:0] nsel = 4'd4;
-  wire        wake;
+  `include "divider_harness.svh"
 
-  kuttle_tick_model clock_model (.TRIM(6'd32), .VDD(vdd), .TEMP(27.0), .CLK(clock));
-
-  kt_divider dut (
-    .CLK   (clock),
-    .RST_N (rst_n),
-    .NSEL3 (nsel[3]),
-    .NSEL2 (nsel[2]),
-    .NSEL1 (nsel[1]),
-    .NSEL0 (nsel[0]),
-    .WAKE  (wake)
-  );
-
-  // CLK PERIODS
-  int      edges;
-  realtime edge_time;
-  realtime period;
-
+  // CLK EDGES
   always @(posedge clock) begin
     if (edges > 0) period = $realtime - edge_time;
     edge_time = $realtime;
     edges++;
   end
-
-  // RESULTS
-  int failures;
-  int checks;
-
-  task automatic fail(input string what);
-    failures++;
-    if (failures <= SHOWN) $display("FAIL edge %0d, %0.3f us: %s", edges, $realtime / 1e3, what);
-  endtask
 
   // WAKE CHECKS
   // While RST_N is low, WAKE must already be low. After the release has
