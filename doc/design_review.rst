@@ -68,7 +68,7 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
      - An NSEL change near a CLK edge can load a mixed code.
      - Minor
      - NSEL is taken as a whole only at an interval boundary (see R2-4).
-     - divider bench in Icarus, not built yet
+     - divider bench in Icarus (benches/divider_bench.sv) on the RTL and the gate-level netlist, divider_bench row
    * - DR-12
      - Arithmetic slips in the plan.
      - Minor
@@ -93,11 +93,11 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
      - NSEL pins that change with skew can load a mixed code (0111 to 1000 taken as 0000 or 1111).
      - Major
      - The divider samples NSEL and accepts a code only when two successive samples agree, and applies it at an interval boundary.
-     - rtl/kt_divider.sv; the Icarus case that changes the pins one at a time is not built yet
+     - rtl/kt_divider.sv; the divider bench moves the pins one at a time, 3 ns apart, across each sampling edge in changes between 7 and 8 (divider_bench row, and the planted fault self_compared_sample)
    * - CR-1
      - With the preset, start-up at slow_cold is not shown under 105 us; the preset leaves VDD - VCTRL at 0.37 V against about 0.45 V at lock there, and the MP2 node starts above V_R.
      - Major
-     - Three fifths of Cc to VDD rather than two thirds, as the review suggested. Still to be shown at slow_cold.
+     - Three fifths of Cc to VDD rather than two thirds, as the review suggested. This split was later replaced by Cc and C_B wholly on VDD with a start-up aid of their own (RV-2). Start-up at slow_cold is 113.3 us in the CI run of 25 December, inside the 150 us row and above the plan's 105 us.
      - startup bench at slow_cold
    * - CR-2
      - The supply deck, at 8 tau of settling on each plateau, is several times longer than the CI budget counts.
@@ -112,8 +112,8 @@ The "Covered by" column names the bench or run that holds each case. Figures fro
    * - RV-1
      - Centring the trim range by moving every code 2.5 % faster puts the untrimmed tt frequency at 1.09 MHz or more, against function_tt's 1.10 MHz, while extracted wiring on Cs (about 2 %) leaves slow_cold with no code low enough.
      - Major
-     - 116 fixed units, so that Rlsb is 0.86 % of R0, and Cs drawn 25.95 um square, which takes half of its 31 fF of extracted wiring off. On the extracted core f at tt and code 32 is 1.068 MHz (signoff sim loop, 24 December). The best code at slow_cold is 5 on the schematic with Cs at 26.14 um, and its extracted figure comes from the trim search in CI.
-     - trim search and loop bench at every corner; the extracted core is on signoff/pending (layout)
+     - 116 fixed units, so that Rlsb is 0.86 % of R0, and Cs drawn 25.95 um square, which takes half of its 31 fF of extracted wiring off. On the extracted core f at tt and code 32 is 1.068 MHz (signoff sim loop, 24 December). The best code at slow_cold is 5 on the schematic with Cs at 26.14 um, and 4 on the extracted core (trim search, CI run of 25 December).
+     - trim search and loop bench at every corner, on the extracted core
    * - RV-2
      - The split Cc and C_B turn a 0.1 V supply step at slow_cold and 0 C into a 20 % dip and an 80 us re-lock.
      - Major
