@@ -74,6 +74,10 @@ kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_co
 
 ![kt_core layout](doc/kt_core_layout.png)
 
+## Model
+
+rtl/kuttle_tick_model.sv is a real-number model of the loop that produces CLK edges, updated once a half period. It solves MP1 on the trimmed resistor R(code, T), draws f·Cs·V(NC) from the MP2 node on C_B, integrates KM times the difference of the two copies on Cc, and runs the VCO from VDD - VCTRL with its clamp and its speed-up on a lower supply. A start-up aid holds VCTRL down for the first clock periods after a dead supply. Its defaults are the fit at tt. The model bench (benches/model.py) repeats the fit at each corner from block runs: MP1 on the array in DC, the drawn kt_core on clean phases at two clock frequencies with VCTRL held, and the VCO over VCTRL. It then runs the model in Icarus and the transistor loop at code 32 over 0, 27, 50 and 70 C, and prints the largest difference as f_err_pct with the fitted parameters.
+
 ## Divider bench
 
 The divider's bench (benches/divider_bench.sv) clocks kt_divider from the real-number model at code 32, and counts CLK periods rather than time, since the model's period moves through its start-up. It walks NSEL through every code from 0 to 15, pulses RST_N at every phase of a 32-period count with its edges at several points between CLK edges, changes NSEL at every phase, and moves NSEL one pin at a time, 3 ns apart, across each sampling edge of the old interval in changes between 7 and 8. Every interval must be exactly 2^N of the code that the sampling rule in the RTL gives at that point, and WAKE must be one period wide. The reset test (benches/divider_reset.sv) starts with every flop unknown and fails on any X or Z on WAKE once the release has settled. benches/divider.py runs both on the RTL and on the gate-level netlist with the kit's cell models, and prints the sum of their failures.
