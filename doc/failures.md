@@ -217,7 +217,7 @@ The CI run of 25 December (`.ci/run` on a clean clone of the commit that brings 
 
 One loop run on the extracted kt_core with the divider co-simulated, the deck that signoff sim wrote at tt (25 December), run alone on an idle machine with `rusage` added: 408 s user and 10 s system for its 185 us, 226 s of one core per 100 us against the 60 s budget; 121,734 accepted and 57,886 rejected time points, 656,758 iterations. signoff sim loop at tt runs two such runs (the function rows at tt and at the corner's own conditions, which are the same there) and the extraction, 808 s of user time in all. The same deck at the other corners' own conditions, from the CI run of 25 December and run alone with `rusage` added on a machine shared with three other workers (25 December), took 272 s of user time at slow_cold (147 s per 100 us; 84,290 accepted and 37,996 rejected time points, 448,774 iterations) and 529 s at fast_hot (286 s per 100 us; 166,104 accepted, 77,681 rejected, 890,974 iterations). A second CI run later on 25 December (clean clone of the commit that records this loop run, after the command benches' shared code moved to benches/kit.py) took 4947 s of wall time with the same figures, again about 2.7 times the 30-minute aim. The CI run on a clean clone of the commit that records attempt 4 (also 25 December, no other runs of ours) took 4889 s, again with the same figures, since no circuit or option changed.
 
-The CI run on a clean clone of the commit that brings the model bench, the divider's bench and flow and the noise estimate (25 December, no other runs of ours on the machine) took 5961 s of wall time, 99 minutes against the 30-minute aim and within the 120-minute limit. Sign-off's spec group took 5060 s and its faults group 870 s. From the run folders' file times on the loaded machine, the model bench took 632, 589 and 672 s of wall time at tt, slow_cold and fast_hot (four parallel ngspice runs each, most of it the four transistor loops of 100 to 130 us), the divider's Icarus bench 36 s and the flow 165 s. The planted fault of the model row reruns the model bench at every corner, which makes most of the faults group. The figures of every row that the earlier runs had were unchanged.
+The CI run on a clean clone of the commit that brings the model bench, the divider's bench and flow and the noise estimate (25 December, no other runs of ours on the machine) took 5961 s of wall time, 99 minutes against the 30-minute aim and within the 120-minute limit. Sign-off's spec group took 5060 s and its faults group 870 s. From the run folders' file times on the loaded machine, the model bench took 632, 589 and 672 s of wall time at tt, slow_cold and fast_hot (four parallel ngspice runs each, most of it the four transistor loops of 100 to 130 us), the divider's Icarus bench 36 s and the flow 165 s. The planted fault of the model row reruns the model bench at every corner, which makes most of the faults group. The figures of every row that the earlier runs had were unchanged. A second CI run, on a clean clone of the commit that adds the divider benches' shared harness and the design review's updates (25 December, no other runs of ours), took 6047 s with the same figures and the same verdicts.
 
 ## The planted comparator fault went uncaught on the extracted core
 
