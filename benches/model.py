@@ -116,7 +116,7 @@ def dc_runs(work, header, netlist, vdd):
 
     r_ohm, diode_points = {}, {}
     for temp in TEMPS:
-        table = load_table(work / f"dc_t{temp}.dat", ["v-sweep"] + names)
+        table = load_table(work / f"dc_t{temp}.dat", names, "v-sweep")
         supply = table["v-sweep"]
         middle = int(np.argmin(np.abs(supply - vdd)))
         for code in CODES:
@@ -127,24 +127,17 @@ def dc_runs(work, header, netlist, vdd):
     return r_ohm, diode_points
 
 
-def load_table(path, names):
-    """Columns of a wrdata file with its vector names in the first line."""
+def load_table(path, names, scale="time"):
+    """The named columns of a wrdata file; exit if the file is missing or garbled or lacks one."""
     try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        sys.exit(f"model: cannot read {path}: {error}")
-    header = lines[0].split() if lines else []
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        sys.exit(f"model: {path} is garbled: {error}")
-    table = {}
-    for name in names:
-        if name not in header:
-            sys.exit(f"model: {path} has no column {name}")
-        table[name] = data[:, header.index(name)]
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        sys.exit(f"model: {path} holds no usable rows")
+        table = freq.load(path, scale)
+    except freq.ExtractError as error:
+        sys.exit(f"model: {error}")
+    missing = [name for name in names if name not in table]
+    if missing:
+        sys.exit(f"model: {path} has no column {', '.join(missing)}")
+    if table[scale].size < 2:
+        sys.exit(f"model: {path} holds fewer than two rows")
     return table
 
 

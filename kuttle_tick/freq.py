@@ -17,8 +17,11 @@ class NoLock(ExtractError):
 
 # WAVEFORM FILES
 
-def load(path):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array."""
+def load(path, scale="time"):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into name -> array.
+
+    The first column is the analysis's scale (time, frequency or a DC sweep), which must rise.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
@@ -33,9 +36,9 @@ def load(path):
         raise ExtractError(f"{path}: empty file")
 
     header_number, names = rows[0]
-    if names[0] != "time":
+    if names[0] != scale:
         raise ExtractError(
-            f"{path}:{header_number}: header must start with time, found {names[0]!r}")
+            f"{path}:{header_number}: header must start with {scale}, found {names[0]!r}")
     if len(set(names)) != len(names):
         raise ExtractError(
             f"{path}:{header_number}: repeated vector name (was wr_singlescale set?)")
@@ -61,13 +64,13 @@ def load(path):
         raise ExtractError(
             f"{path}:{rows[index][0]}: {names[column]} is not finite")
 
-    # ngspice can write a breakpoint twice. A row that repeats the previous time
-    # exactly is dropped (the first sample is kept), and any other step that is
-    # not forward in time is an error.
+    # ngspice can write a breakpoint twice. A row that repeats the previous scale
+    # value exactly is dropped (the first sample is kept), and any other step that
+    # is not forward is an error.
     step = np.diff(values[:, 0])
     if (step < 0).any():
         index = int(np.flatnonzero(step < 0)[0]) + 1
-        raise ExtractError(f"{path}:{rows[index][0]}: time goes backwards")
+        raise ExtractError(f"{path}:{rows[index][0]}: {scale} goes backwards")
     values = values[np.concatenate(([True], step > 0))]
 
     return {name: values[:, column].copy() for column, name in enumerate(names)}

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from kuttle_tick import freq
+
 BOLTZMANN = 1.380649e-23
 SCALARS = ("i_out", "f_lock_mhz", "cs_pf", "kvco_mhz_per_v")
 HOLD_LIMIT_PA = 1.0  # current left in the hold once REQ balances the comparator
@@ -28,35 +30,17 @@ class NoiseError(ValueError):
 def load_table(path, names):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) whose columns are frequency and names."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"{path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise NoiseError(f"{path}: not a text file") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if len(rows) < 3:
-        raise NoiseError(f"{path}: fewer than two data rows")
-    header_number, header = rows[0]
+        table = freq.load(path, "frequency")
+    except freq.ExtractError as error:
+        raise NoiseError(str(error)) from None
     expected = ["frequency", *names]
-    if header != expected:
-        raise NoiseError(f"{path}:{header_number}: header {' '.join(header)!r}, expected {' '.join(expected)!r}")
-
-    values = np.empty((len(rows) - 1, len(expected)))
-    for index, (number, fields) in enumerate(rows[1:]):
-        if len(fields) != len(expected):
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields, header has {len(expected)}")
-        try:
-            values[index] = [float(field) for field in fields]
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not np.isfinite(values[index]).all():
-            raise NoiseError(f"{path}:{number}: value not finite")
-
-    frequency = values[:, 0]
-    if frequency[0] <= 0 or (np.diff(frequency) <= 0).any():
+    if list(table) != expected:
+        raise NoiseError(f"{path}: columns {' '.join(table)!r}, expected {' '.join(expected)!r}")
+    if table["frequency"].size < 2:
+        raise NoiseError(f"{path}: fewer than two data rows")
+    if table["frequency"][0] <= 0:
         raise NoiseError(f"{path}: frequencies must be positive and rising")
-    return {name: values[:, column] for column, name in enumerate(expected)}
+    return table
 
 
 def read_scalars(path, names=SCALARS, signed=()):

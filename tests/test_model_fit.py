@@ -143,16 +143,18 @@ def test_agreement_takes_the_worst_temperature_in_either_direction():
 def test_load_table_reads_named_columns_and_fails_on_bad_files(tmp_path):
     good = tmp_path / "good.dat"
     good.write_text(" v-sweep  v(nr32)  i(va32)\n 1.1 0.4 4e-7\n 1.2 0.5 5e-7\n")
-    table = model.load_table(good, ["v-sweep", "i(va32)"])
+    table = model.load_table(good, ["i(va32)"], "v-sweep")
     assert np.allclose(table["i(va32)"], [4e-7, 5e-7])
     with pytest.raises(SystemExit):
-        model.load_table(tmp_path / "missing.dat", ["v-sweep"])
+        model.load_table(tmp_path / "missing.dat", [], "v-sweep")
     garbled = tmp_path / "garbled.dat"
     garbled.write_text(" v-sweep  v(nr32)\n 1.1 zero\n")
     with pytest.raises(SystemExit):
-        model.load_table(garbled, ["v-sweep"])
+        model.load_table(garbled, [], "v-sweep")
     with pytest.raises(SystemExit):
-        model.load_table(good, ["v(nc)"])
+        model.load_table(good, ["v(nc)"], "v-sweep")
+    with pytest.raises(SystemExit):
+        model.load_table(good, ["i(va32)"])
 
 
 def test_echoed_figures_must_be_printed_and_finite():
