@@ -26,14 +26,14 @@ From the bench outputs and sign-off's report of the CI run of 25 December on the
 |---|---|---|---|---|
 | f_untrimmed | 0.75 to 1.25 MHz | 1.471 MHz (0.809 at slow_cold, 1.068 at tt) | fast_hot process, 27 C, 1.2 V | missed at fast_hot, pending |
 | f_trimmed | at most 0.6 % | 21.7 % at code 63 (0.043 % at tt, code 42; 0.126 % at slow_cold, code 4) | fast_hot | missed at fast_hot, pending |
-| drift | at most 1 % | 1.252 % (0.265 % at tt, 0.658 % at slow_cold) | fast_hot | missed at fast_hot, pending |
+| drift | at most 1 % from the 27 C frequency | 1.252 % (0.265 % at tt, 0.658 % at slow_cold) | fast_hot | missed at fast_hot, pending |
 | line | at most 0.4 % | 0.135 % (0.015 to 0.135, nine runs) | slow_cold, 0 C | met |
 | mismatch | sigma/mean at most 1.5 % | 0.445 %, 30 of 30 samples | tt | met |
 | startup | at most 150 us | 113.3 us (77.3 to 113.3) | slow_cold | met |
 | power | at most 6 uW | 2.250 uW (divider 0.257, bias and converter 1.324, comparator 0.324) | tt | met |
 | power_low (stretch) | at most 3 uW | 2.250 uW | tt | met |
 | trim_step | at most 0.9 % | 0.870 % (0.859 to 0.870) | fast_hot | met |
-| drift_typical (stretch) | at most 0.4 % | 0.265 % | tt | met |
+| drift_typical (stretch) | at most 0.4 % from the 27 C frequency | 0.265 % | tt | met |
 | function_tt | 0.90 to 1.10 MHz | 1.068 MHz | tt | met |
 | function_corners | locked, WAKE every 16 periods | locked at every corner | all three | met |
 | stability | at most 20 % | 10.9 % (4.1 to 10.9) | slow_cold | met |

@@ -53,8 +53,8 @@ All figures are from the CI run of 25 December on the commit that brings the mod
 |---|---|---|---|---|---|---|
 | Untrimmed f, code 32, 27 C, 1.2 V | 0.75 to 1.25 MHz | 1.068 | 0.809 | 1.471 | extracted core | missed at fast_hot |
 | Trimmed f error, 27 C, 1.2 V | at most 0.6 % | 0.043 % (code 42) | 0.126 % (code 4) | 21.7 % (code 63) | extracted core | missed at fast_hot |
-| Drift over 0 to 70 C, trimmed | at most 1.0 % | 0.265 % | 0.658 % | 1.252 % | extracted core | missed at fast_hot |
-| Drift at typical (stretch) | at most 0.4 % | 0.265 % | | | extracted core | met |
+| Drift, largest change from the 27 C frequency over 0 to 70 C, trimmed | at most 1.0 % | 0.265 % | 0.658 % | 1.252 % | extracted core | missed at fast_hot |
+| Drift at typical, largest change from the 27 C frequency (stretch) | at most 0.4 % | 0.265 % | | | extracted core | met |
 | Line, 1.1 to 1.3 V, worst of 0, 27, 70 C | at most 0.4 % | 0.030 % | 0.135 % | 0.089 % | extracted core | met |
 | Mismatch sigma/mean, 30 seeds | at most 1.5 % | 0.445 % | | | extracted core, 30 seeds | met |
 | Start-up after a 10 us ramp | at most 150 us | 88.5 us | 113.3 us | 77.3 us | extracted core | met |
