@@ -27,7 +27,9 @@ RRST PR RSTN 1k
 * the time points of the analog loop. The bridges hold no charge, so the default is kept.
 set xtrtol=7
 save v(clk) v(wake)
-tran 20n 185u uic
+* The step is held to 3 ns. A longer step can carry a restorer stage halfway through its edge,
+* and the run then stops with a timestep too small.
+tran 20n 185u 0 3n uic
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(clk) v(wake)

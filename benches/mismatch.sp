@@ -28,7 +28,8 @@ RRST RSTN 0 1k
 
 .control
 save v(clk) v(xtop.vctrl)
-tran 20n 100u
+* Steps of 3 ns at most, as in the loop deck
+tran 20n 100u 0 3n
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.dat v(clk) v(xtop.vctrl)

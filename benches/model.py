@@ -44,6 +44,7 @@ MODEL_SETTLE_NS = 200e3            # model runs, periods timed after this
 MODEL_END_NS = 300e3
 LOOP_SETTLE = 50e-6                # s, re-lock before the last periods of a transistor run
 LOOP_PERIODS = 60
+MAX_STEP = "3n"                    # every run that holds the VCO, as in the loop deck
 LOCK_TOL_PCT = 1.0
 
 
@@ -225,7 +226,7 @@ def vco_run(work, header, netlist, supply, temp):
         "CWP2 PHI2 0 10f",
         "CWCK CLK 0 31f",
         ".ic v(xvco.a6)=0",
-        *clk_control(name, f"tran 5n {end}")]
+        *clk_control(name, f"tran 5n {end} 0 {MAX_STEP}")]
     table = clk_run(work, name, lines, f"kt_vco at {supply} V, {temp} C")
     rising = freq.edges(table["time"], table["v(clk)"], 0.3 * supply, 0.7 * supply)
     falling = freq.edges(table["time"], table["v(clk)"], 0.3 * supply, 0.7 * supply, rising=False)
@@ -325,7 +326,7 @@ def loop_run(work, header, netlist, vdd, temp, state):
         "RN3 N3 0 1k", "RN2 VDD N2 1k", "RN1 N1 0 1k", "RN0 N0 0 1k", "RRST RSTN 0 1k",
         f".ic v(xtop.vctrl)={state['vctrl']:.5f} v(xtop.xcore.nr)={state['v_r']:.5f} "
         f"v(xtop.xcore.nc)={state['v_nc']:.5f} v(xtop.xvco.a6)=0 v(xtop.xsu.p)=0",
-        *clk_control(name, f"tran 20n {stop:.4e}")]
+        *clk_control(name, f"tran 20n {stop:.4e} 0 {MAX_STEP}")]
     table = clk_run(work, name, deck, f"loop at {temp} C")
     try:
         figures = freq.measure(table["time"], table["v(clk)"], vdd, LOOP_SETTLE, periods=LOOP_PERIODS,

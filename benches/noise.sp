@@ -68,7 +68,8 @@ CWP2 PHI2V 0 10f
 
 * VCO GAIN
 save v(CLK) v(VV)
-tran 10n 24u
+* Steps of 3 ns at most, as in the loop deck
+tran 10n 24u 0 3n
 meas tran vsup find v(VV) at=23u
 let vmid = 0.5 * vsup
 meas tran edge_first_start when v(CLK)=$&vmid rise=1 from=5u to=12u

@@ -59,7 +59,8 @@ RRST PR RSTN 1k
 * As in the loop deck: the bridges hold no charge, so the default truncation tolerance is kept.
 set xtrtol=7
 save v(clk) v(wake) i(VBC) i(VCMP) i(VRING) i(VREST) i(VNOV) i(VSU)
-tran 20n 100u
+* Steps of 3 ns at most, as in the loop deck
+tran 20n 100u 0 3n
 set wr_singlescale
 set wr_vecnames
 wrdata core.dat v(clk) v(wake)

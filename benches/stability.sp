@@ -25,7 +25,8 @@ RRST RSTN 0 1k
 
 .control
 save v(clk)
-tran 20n 270u uic
+* Steps of 3 ns at most, as in the loop deck
+tran 20n 270u 0 3n uic
 set wr_singlescale
 set wr_vecnames
 wrdata stability.dat v(clk)

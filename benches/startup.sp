@@ -23,7 +23,8 @@ RRST RSTN 0 1k
 
 .control
 save v(clk) v(xtop.vctrl) v(xtop.xsu.p)
-tran 20n 220u uic
+* Steps of 3 ns at most, as in the loop deck
+tran 20n 220u 0 3n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(clk)

@@ -27,6 +27,7 @@ XMR1PS R1P VBP VDDO VDDO sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMR1P R1 A6 R1P VDDO sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, the ring node sees little load
 XMR1N R1 A6 R1N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR1NS R1N VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCR1 R1 VSS cap_cmim w=1.8u l=1.8u   $ 5.1 fF, ten times the bare node; keeps R1 from swinging within one solver step, whose kick back into A6 through XMR1P/XMR1N's overlap stopped runs; the restorer's power rose 16 nW at tt
 XMR2PS R2P VBP VDDO VDDO sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ short, several ring units; twice this width kicks VBP hard enough to stall the transient
 XMR2P R2 R1 R2P VDDO sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR2N R2 R1 R2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

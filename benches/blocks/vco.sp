@@ -41,7 +41,8 @@ CWCK CLK 0 20f
 
 .control
 save v(CLK) v(VDD) i(VDD) i(VDDO)
-tran 8n 44.6u uic
+* Steps of 3 ns at most, as in the loop deck
+tran 8n 44.6u 0 3n uic
 
 meas tran vsup find v(VDD) at=44.5u
 let vmid = 0.5 * vsup

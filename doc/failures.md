@@ -118,6 +118,8 @@ Attempt of 24 December: RST_N released at 0.3 us, so that three WAKE pulses come
 
 Fix (25 December): the power bench is now two ngspice runs, made by benches/power.py as a command bench of sign-off. The first (benches/power_core.sp) holds kt_core's blocks on their own supplies with the divider's gate-level netlist co-simulated, as in the loop bench, with its pin capacitance on CLK; it runs 100 us from this deck's own lock voltages, and averages over two whole WAKE intervals after 50 us. The second (benches/power_divider.sp) holds the divider's transistor netlist at second order with the step held to 10 ns, started from its operating point with RST_N low, and clocked by the first run's CLK from 46 us on, replayed through an ideal source as 3,686 points within 1 mV of its samples. The divider loads CLK only through its pins, which the first run holds, so the two runs' supply currents add. Both runs must show WAKE every 16 periods, one period wide, and the first a lock within 1 % over the 50 periods after 50 us. signoff sim at tt (25 December, with four other runs of ours on the machine): 2.2496 uW in 717 s of one core, 186 s for the first run and 529 s for the second; 1.3241 uW in the bias and converter, 0.3244 comparator, 0.1163 ring, 0.1029 restorer, 0.1245 non-overlap generator, 0.0001 start-up aid and 0.2573 divider, at 1.1005 MHz. An earlier run with a 20 ns step limit in the second run gave the same figures to 0.0001 uW. `make power` now runs this bench, and benches/direct.py is gone.
 
+Time-out of 26 December: in the CI run of that day ("Cost of a loop run") the power bench had not finished after sign-off's 25 minutes, so the power row and its stretch row gave no value and the run ended SIGNOFF FAIL; its divider run had reached 42.5 of its 52 us. The two ngspice runs of that CI run's folder, run again alone on the idle machine afterwards under `/usr/bin/time` (ngspice only, without benches/power.py's checks), took 306 s and 965 s of user time, 1271 s together against 715 s on 25 December, and gave the same figures (1.3241 uW bias and converter, 0.3244 comparator, 0.2573 divider). Alone the bench fits in the 25 minutes with about 4 to spare; beside the CI run's other benches on all 8 cores it did not. The time-out stays as it is. Most of the bench's cost is the divider's transistor netlist at a 10 ns step, whose stops at larger steps are still unexplained (convergence, on the pending list).
+
 ## Supply windows fell inside the lock at slow_cold and 70 C
 
 In the sign-off run of 24 December the supply deck at slow_cold and 70 C was void: its 1.2 V window started at 105 us, but the loop there locks from the dead supply near 130 us, and settles to 0.1 % only about 110 us after each plateau change. The plateaus are now 220, 200 and 200 us long, with each window 115 us after its ramp (145 to 220, 345 to 420 and 545 to 620 us).
@@ -191,6 +193,41 @@ Runs of 25 December, on decks that signoff wrote for the extracted core, looked 
 
 So the bias-line kick is one cause and the floating stack nodes another, but the restorer's own stages, each driven by a slow edge into a high-gain stage, still stop runs at looser tolerances. Neither capacitor is kept, because with chgtol 1e-15 the sign-off runs did not stop without them and the VBN capacitor halves that node's pole (210 to 105 kHz at tt, from an AC run of the VCO alone), which costs about 8 degrees of phase at the fastest crossover. The restorer needs a new design whose stages all see fast edges.
 
+## Long steps into the restorer stopped runs at the default charge tolerance
+
+The runs of 26 December below were made directly on copies of the decks that signoff wrote for the CI run of that day, or with signoff sim, on a machine that also ran other runs of ours.
+
+A profile of the tt loop (perf, 8 us) put 43 % of the time in the PSP model's evaluation and another 10 % in its exponentials and powers, so a run costs time points times transistors. The linear solver is not the cost (KLU took 90 s where Sparse took 99 s for 30 us), nor the integration order (gear of order 3 or 4 and trapezoidal integration took 96 to 97 s). The charge tolerance is: the same 30 us took 99 s at chgtol 1e-15, 72 s at 4e-15 and 56 s at ngspice's default of 1e-14.
+
+The stops at looser tolerances start in the VCO, not in kt_core or the divider. At reltol 1e-3 the loop stopped at 9.9, 27.8 and 6.9 us at tt, slow_cold and fast_hot, and still within 33 us at every corner with the divider's pins in place of its co-simulation, with ideal phases in place of the non-overlap generator, and with an ideal restorer as well. With a behavioural VCO and ideal phases it ran 60 us at all three corners. The VCO alone, with VCTRL held at 0.62 V through 100 kohm and 1 pF, a 2 us supply ramp and 30 fF on CLK, stopped at reltol 1e-3 at 7.0 us at tt and 11.5 us at fast_hot (2.9 and 19.6 us with the ideal restorer) and ran 100 us at slow_cold. With the ideal restorer it stopped at 9.1 us at tt at reltol 2e-4, and ran 100 us at reltol 1e-4 at all three corners. The fast_hot stop came at the same time, 2.92 us, with itl4 of 100, abstol of 1e-15, vntol of 1e-8 or chgtol of 1e-12, and the whole loop's stops came at the same times with gmin of 1e-10. It went away with chgtol 1e-16 (60 us at tt and fast_hot) or with the step held to 5 ns (30 us at tt and fast_hot), and with 5 ns steps the whole loop at reltol 1e-3 ran 100 us at all three corners. In each stop that we looked at the last steps were the longest allowed, 20 ns or 10 to 14 ns, and the next step failed to converge at every size down to 1e-20 s.
+
+At the sign-off options with chgtol back at 1e-14, the trim search at slow_cold stopped for code 4 at 36.1 us, in a half period of 10 to 14 ns steps, just as CLK began to fall. The same deck with the step held to 5 ns ran past it. With 5 ns steps, code 48 at slow_cold stopped at 13.88 us and code 16 at fast_hot at 41.25 us, again at the start of a CLK fall. Saving every node of the first showed R1 rising 0.3 V a step and R2 falling from 1.07 to 0.70 V within a single 5 ns step, so the second restorer stage was carried halfway through its edge in one step. Both runs ran past their stops with the step held to 3 or 2 ns, with chgtol 4e-15, and (code 48) with chgtol 1e-15 or trtol 1.
+
+First fix: sign-off at ngspice's default charge tolerance, and every transient deck that holds the VCO holds its step to 3 ns (the model bench's transistor loops too). On one 30 us tt loop, in a single batch on the loaded machine, 1e-15 with 5 ns steps took 111 s, 1e-14 with 2 ns 83 s, 1e-14 with 3 ns 69 s and 1e-14 with 5 ns 71 s, so the 3 ns limit costs nothing over 5 ns. At 1e-14 with 5 ns steps the tt loop gave 1.067933 MHz for its 185 us against 1.067956 MHz at 1e-15 without a limit (CI run of 26 December), where 1e-14 without a limit had put it 0.042 % low. The power bench gave 2.2500 uW against 2.2496 uW, in 620 s of one core against 1271 s.
+
+Runs at reltol 1e-3 still stopped with 5 ns steps (slow_cold process at 27 C and 1.2 V at 56.7 us, and at 36.2 us without the divider), so sign-off keeps reltol 1e-4.
+
+The step limit alone was not enough. The CI run of the commit that brought it (26 December, clean clone, 8 cores, 4772 s of wall time and 34,441 s of user time against 9083 s and 65,485 s at 1e-15, with up to nine direct runs of ours beside it in its last ten minutes) stopped in three runs: the supply deck at tt and 0 C at 66.97 us, the supply deck at fast_hot and 0 C at 534.2 us and the stability deck at fast_hot at 49.86 us. Saving every node of the first (its own deck, run again directly) showed the same event with 3 ns steps: R1 falling through the second stage's threshold, R2 rising from 0.10 to 0.47 V within one step, and R2 pulled 4.6 mV below VSS a few steps before by the kick of R1's edge. The second stage's starving devices have their gates on VBP and VBN, so each of its edges kicks the bias of every ring stage, and the ring's next edge moves with it.
+
+Second attempt: the restorer's starving gates on copies of VBP and VBN filtered by 0.9 Mohm of rhigh and 100 fF of MIM capacitance each, a 90 ns time constant, which carry no DC current. With the filtered bias, the two reproduced runs above ran past their stops (to 70 us), and so did the three trim runs that had stopped at chgtol 1e-14, with 5 ns steps or with none (code 4 and code 48 at slow_cold, code 16 at fast_hot). At reltol 1e-3 with 5 ns steps the loop then ran 120 us at each corner's own conditions, and stopped at slow_cold process at 27 C and 1.2 V at 99.7 us instead of 56.7 us. But the CI run of that commit (26 December, clean clone, 8 cores, 5018 s of wall time and 36,944 s of user time, with a few direct runs of ours beside it in its last twenty minutes) found the loop at slow_cold's own conditions unlocked, with a period 1.33 % from its window's mean, two of the 30 mismatch samples with a period over 1 % from their mean (1.09 % in sample 8), and the model bench's VCO run at tt and 0 C stopped at 25.85 us at R2. Against the CI run before it, at the same solver settings, it also moved line at slow_cold and 0 C from 0.133 to 0.193 %, the recovery there from 58.4 to 62.8 us, start-up at slow_cold from 113.3 to 122.3 us and the untrimmed tt frequency from 1.06798 to 1.06736 MHz. With the model row void, sign-off could not judge the planted fault on that row either. We did not look for the cause of the spread. The filter was taken out.
+
+The model bench's runs of the VCO alone held their step to their 5 ns print step, not to 3 ns. Their deck from that CI run (with the filtered bias) stopped at the same time with 5 ns steps and ran its 36 us with 3 or 2 ns steps, so these runs now hold 3 ns as well.
+
+Third attempt: chgtol 4e-15, with the 3 ns steps. The three stops of the first CI run ran through at 4e-15 with 3 ns steps (direct runs on their own decks): the supply deck at tt and 0 C and the stability deck at fast_hot to 70 us, and the supply deck at fast_hot and 0 C to 540 us. Code 48 at slow_cold and code 16 at fast_hot had run through at 4e-15 with 5 ns steps. With signoff sim at this setting (26 December, beside other runs of ours), the loop at slow_cold gave 0.80946 MHz at 27 C and 1.2 V and locked at its own conditions, the model bench at tt gave 0.0741 % with every run to the end, the stability deck at fast_hot gave 3.76 % overshoot, and the 30 mismatch samples at tt all locked, with a sigma/mean of 0.445 %. The CI run started on a clean clone of the commit after these runs (26 December) stopped in the supply deck at tt and 0 C at 184.6 us, at the same node that ngspice named before, so this setting still stops; that run had not finished when this was written. The tt loop deck that it wrote, run beside it under `/usr/bin/time`, took 399.5 s user and 3.7 s system for its 185 us, 218 s of one core per 100 us on the loaded machine against the 60 s budget, and gave 1.067981 MHz. Without a step limit, 4e-15 took 72 s for the 30 us tt loop against 99 s at 1e-15, and in attempt 4 it put the 185 us tt loop 0.012 % low.
+
+Runs of 26 December (evening), direct ngspice runs of our own decks on this machine, looked for the coupling that makes a long step fail at every smaller size:
+
+- A proxy that stops often: the loop deck with the divider's pins in place of its co-simulation, at tt, slow_cold and fast_hot at their own conditions, codes 0 to 63, 40 us, reltol 1e-4 and chgtol 1e-13. With steps of at most 20 ns 14 of 15 runs stopped, with 10 ns 10 of 30, and with 5 ns none of 15 runs of 100 us.
+- With a behavioural first restorer stage (a source that drives R1 from A6 and draws nothing) none of 15 runs stopped at 10 ns. With only a 0.1 fF capacitor from A6 to R1 added to it, 14 of 15 stopped. With the real first stage driven from a buffered copy of A6, 5 of 15 stopped, all at slow_cold. So the stop needs R1's edge coupled back into A6: the first stage's gate-drain overlap carries R1's swing, which on a bare node of about 0.5 fF can complete within one long step, into a ring node that only its starved stage holds.
+- 5.1 fF of MIM capacitance on R1: none of 30 runs stopped at 10 ns. The same on R1 and R3: none of 30; on R1, R2 and R3: one of 30 (at fast_hot start-up).
+- Closer to the sign-off settings the counts are too small to tell the two apart. At chgtol 1e-14 with 5 ns steps (100 us) 2 of 15 runs stopped with the capacitor on R1 (slow_cold code 0 at 75.8 us; fast_hot code 63 at 15.2 us, at start-up, as R2 rose into the third stage) and none of 15 without it. At 4e-15 with 10 ns steps (40 us) 1 of 15 stopped with it and 1 of 15 without.
+- The CI stops, repeated on their own decks: the supply deck at tt and 0 C and the stability deck at fast_hot (chgtol 1e-14, 3 ns) stop at 66.97 and 49.86 us as before and run through 70 us with the capacitor; the supply deck at tt and 0 C at 4e-15 stops at 184.6 us, as in its CI run, and runs through 190 us with it. The runs are deterministic, so a CI run repeats its stops until the circuit or the deck changes.
+- On the tt loop (divider pins, code 32, 4e-15 and 3 ns, 185 us) the capacitor moves the locked frequency from 1.067979 to 1.066154 MHz (-0.17 %), in 402 s of one core against 382 s.
+
+Fix as it stands: 5.1 fF on R1 (kt_vco), with sign-off at 4e-15 and 3 ns steps. This removes the one coupling that the proxy shows clearly. The edge of R2 into the third stage, which is fast and fed from a starved node in the same way, is not mended, and whether the capacitor lowers the rate of stops at the sign-off settings is not shown by these counts.
+
+The CI run of the commit that brings the capacitor (26 December, `.ci/run` on a clean clone with an empty HOME, 8 cores, no other runs of ours after its first minute) had no stop in any run: SIGNOFF PASS for kt_core, SIGNOFF OPEN for the clock with only the four pending rows failing, each planted fault caught, exit status 0. It took 7363 s of wall time and 53,988 s of user time, 163 s over the 120-minute limit; the spec group took 6323 s and the faults group 993 s. Its figures at tt: 1.066155 MHz untrimmed, code 42 trimmed to 0.1373 %, drift 0.2535 %, power 2.2657 uW (restorer 0.1191 uW against 0.1029), start-up 88.8 us, overshoot 7.39 %, model agreement 0.0812 %, mismatch sigma/mean 0.449 %; at slow_cold 0.80813 MHz, code 4, 0.2902 %, drift 0.6698 %, recovery 59.1 us; at fast_hot 1.46793 MHz and code 63 at 21.419 %.
+
 ## Cost of a loop run
 
 At the sign-off options (185 us loop runs, direct runs of the committed deck, 24 December):
@@ -211,6 +248,8 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 
 - Attempt 4 (25 December): the charge tolerance. chgtol 1e-15 came in to stop runs that later proved to stop in the old non-overlap generator (first configuration, above), and it makes the steps on small nodes ten times stricter. Profiling 8 us of the locked tt loop (every node saved, time points classed by the fastest moving group) gave 627 accepted points a microsecond at 1e-15, of which CLK edges held 25 %, the non-overlap generator 28 %, the restorer 13 % and the ring alone 33 %. At chgtol 1e-14 the same window held 279 points a microsecond, and the tt loop took 212 s of one core for its 185 us (115 s per 100 us, on a loaded machine) with 55,006 accepted and 23,876 rejected points. It gave 1.067554 MHz against 1.067956 MHz at 1e-15 and 1.068004 MHz at 1e-16, so the default puts f 0.042 % low and 1e-15 0.005 % low. At 4e-15 it gave 1.06788 MHz (0.012 % low) in 272 s. The co-simulated divider is not the cost: with its bridges and Icarus removed, the points fell by less than 1 %. But a sign-off run at 1e-14 stopped in three trim runs, and one at 4e-15 with the capacitors described under "Loop runs at reltol 1e-3 stop at CLK edges outside the VCO" stopped in a tt trim run, so chgtol stays at 1e-15 until the restorer is mended. At the sign-off options, the profiling run itself (the tt deck that signoff sim wrote, every node saved, on a machine shared with two other workers) took 237 s of one core for its 112 us, 212 s per 100 us against the 60 s budget.
 
+- Attempt 5 (26 December): the charge tolerance again, with every deck's step held to 3 ns ("Long steps into the restorer stopped runs at the default charge tolerance"). At ngspice's default of 1e-14 a 30 us tt loop took 69 s against 111 s at 1e-15 with 5 ns steps, in one batch on a loaded machine, and the CI run took 4772 s of wall time and 34,441 s of user time against 9083 s and 65,485 s, but three of its runs stopped. The filter on the restorer's bias that followed spread the periods and was taken out. Sign-off now runs at 4e-15 with 3 ns steps, which took 72 s for the 30 us tt loop against 99 s at 1e-15 (both without a step limit); its CI run with the restorer's capacitor on R1 took 7363 s of wall time and 53,988 s of user time, over the 120-minute limit and 4.1 times the 30-minute aim.
+
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
 The CI run of 25 December (`.ci/run` on a clean clone of the commit that brings the two-run power bench, 8 cores, no other runs of ours) took 5065 s of wall time, 84 minutes: under the 120-minute limit, 2.8 times the 30-minute aim. From the run folders' file times, each a wall time on the loaded machine: the supply deck's 9 runs took 16,127 s together (the longest 2,187 s), the trim search 6,315 s over its three corners (2,495 s at the longest, its rounds run one after another), the 30 mismatch samples 6,334 s (259 s at the longest), the six loop runs (three for the planted fault) 3,282 s, stability 1,647 s, start-up 1,412 s and the power bench 814 s. Sign-off started the power bench 63 minutes into the run, not first, so it ended close to the end of the run.
@@ -218,6 +257,8 @@ The CI run of 25 December (`.ci/run` on a clean clone of the commit that brings 
 One loop run on the extracted kt_core with the divider co-simulated, the deck that signoff sim wrote at tt (25 December), run alone on an idle machine with `rusage` added: 408 s user and 10 s system for its 185 us, 226 s of one core per 100 us against the 60 s budget; 121,734 accepted and 57,886 rejected time points, 656,758 iterations. signoff sim loop at tt runs two such runs (the function rows at tt and at the corner's own conditions, which are the same there) and the extraction, 808 s of user time in all. The same deck at the other corners' own conditions, from the CI run of 25 December and run alone with `rusage` added on a machine shared with three other workers (25 December), took 272 s of user time at slow_cold (147 s per 100 us; 84,290 accepted and 37,996 rejected time points, 448,774 iterations) and 529 s at fast_hot (286 s per 100 us; 166,104 accepted, 77,681 rejected, 890,974 iterations). A second CI run later on 25 December (clean clone of the commit that records this loop run, after the command benches' shared code moved to benches/kit.py) took 4947 s of wall time with the same figures, again about 2.7 times the 30-minute aim. The CI run on a clean clone of the commit that records attempt 4 (also 25 December, no other runs of ours) took 4889 s, again with the same figures, since no circuit or option changed.
 
 The CI run on a clean clone of the commit that brings the model bench, the divider's bench and flow and the noise estimate (25 December, no other runs of ours on the machine) took 5961 s of wall time, 99 minutes against the 30-minute aim and within the 120-minute limit. Sign-off's spec group took 5060 s and its faults group 870 s. From the run folders' file times on the loaded machine, the model bench took 632, 589 and 672 s of wall time at tt, slow_cold and fast_hot (four parallel ngspice runs each, most of it the four transistor loops of 100 to 130 us), the divider's Icarus bench 36 s and the flow 165 s. The planted fault of the model row reruns the model bench at every corner, which makes most of the faults group. The figures of every row that the earlier runs had were unchanged. A second CI run, on a clean clone of the commit that adds the divider benches' shared harness and the design review's updates (25 December, no other runs of ours), took 6047 s with the same figures and the same verdicts.
+
+The CI run of 26 December (`.ci/run` on a clean clone of the commit that names the drift measure, which changes only the README and the datasheet; 8 cores, no other runs of ours on the machine) took 9083 s of wall time, 151 minutes: over the 120-minute limit and 5.0 times the 30-minute aim, with 65,485 s of user time. Sign-off's spec group took 7648 s and its faults group 1390 s, against 5060 s and 870 s on 25 December. The tt loop deck that this run wrote, run again alone on the idle machine afterwards under `/usr/bin/time`, took 619 s user and 6 s system for its 185 us, 338 s of one core per 100 us against the 60 s budget, with the same 121,733 saved time points as on 25 December. No circuit, deck or option changed, so the same work ran about 1.5 times slower on this machine than on the one of 25 December. The run ended SIGNOFF FAIL on the power row ("The power deck does not fit in a CI run").
 
 ## The planted comparator fault went uncaught on the extracted core
 
