@@ -23,9 +23,11 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-# Within the bench's 10 minutes: the flow takes about 2.5 minutes and each later step seconds.
-FLOW_SECONDS = 420
-STEP_SECONDS = 60
+# Within the bench's 30 minutes. Alone the flow takes about 2.5 minutes and each later step
+# seconds, but sign-off runs it beside the transistor benches on every core, and in one CI run
+# the flow had not ended after 420 s.
+FLOW_SECONDS = 1380
+STEP_SECONDS = 120
 
 
 def fail(message):

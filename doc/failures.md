@@ -279,3 +279,7 @@ The same bench with a real non-overlap generator clocked by a clean CLK in place
 The flow script (flow/run.py) runs the kit's stock ORFS flow on kt_divider and then times the routed design at the slow and the fast Liberty corner, one OpenROAD session each. Declaring the ripple stages' divided clocks in the SDC from the start crashed clock tree synthesis with a segmentation fault in OpenROAD, even with the clock on the inverter after a register, and four or more chained stage clocks crashed timing-driven placement. The SDC now creates the divided clocks only once the tree is built, so the registers behind them are untimed until then.
 
 With both corners loaded in one session, the repair after the clock tree saw -2.561 ns of hold slack at stage 8's data pin, which it could not mend, and it left eight delay cells in the netlist (6.7 % of the area). Timed one corner a session, that path has +0.058 ns. We kept the cells, since the routed netlist with them meets both rows. The flow's DRC counts no density rules, because the block's fill comes with the chip's. The deck finds 15 density items over the 107 um block when they are counted. Figures are from `signoff sim signoff/kuttle_tick.toml flow` (25 December): 0 violations, 18.756 ns of setup slack and 0.058 ns of hold slack.
+
+## The flow bench timed out beside the transistor benches
+
+The CI run on a clean clone of the commit that corrects the records of the restorer's capacitor (26 December, 8 cores) ended SIGNOFF FAIL after 6691 s of wall time: the flow bench's `make` had not ended after the 420 s that flow/run.py allowed it, so divider_route, divider_setup and divider_hold gave no value. Every other row gave the same verdict as in the CI run before it, and no run stopped. Alone the flow takes about 2.5 minutes on two threads (165 s in the CI run of 25 December), but sign-off runs it while the transistor benches hold every core, and the trim and model benches run several ngspice runs each. The flow's log of that run was not kept, so whether it was slow or hung is not known. The flow now has 1380 s and each later step 120 s, within the bench's limit, which is raised from 10 to 30 minutes.
