@@ -26,7 +26,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 
 MODEL = ROOT / "rtl" / "kuttle_tick_model.sv"
-PARALLEL = 4                       # ngspice runs at a time, one thread each
+PARALLEL = 8                       # ngspice runs at a time, one thread each: the VCO runs, the kt_core
+                                   # pairs and the transistor loops each run in one round
 TEMPS = (0, 27, 50, 70)
 CODE = 32
 CODES = (0, 32, 63)

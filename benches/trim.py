@@ -18,9 +18,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 
 TARGET_MHZ = 1.0
-PARALLEL = 3             # ngspice runs at a time, one thread each
+PARALLEL = 4             # ngspice runs at a time, one thread each: a code at every drift temperature
 SEARCH_CODES = (16, 48)
 DRIFT_TEMPS = (0, 27, 50, 70)
+MAX_ROUNDS = 3           # predicted codes after the two search runs
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 CONFIG = ROOT / "signoff" / "kuttle_tick.toml"
 
@@ -104,6 +105,11 @@ def run(code, temp, work, header, netlist):
     return figures["f_mhz"]
 
 
+def predicted_code(anchor, f_mhz, slope):
+    """The code nearest the target on the line of 1/f through the anchor's frequency, within 0..63."""
+    return min(63, max(0, round(anchor + (1 / TARGET_MHZ - 1 / f_mhz) / slope)))
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -113,28 +119,35 @@ def main():
     kit.spiceinit(work, ["set num_threads=1"], "trim")
 
     # TRIM SEARCH
-    # 1/f is linear in the code, so two runs give the line and a third checks the code it predicts.
+    # 1/f is linear in the code, so two runs give the line. The code that it predicts runs at once at
+    # every temperature of the drift. Its own frequency then gives the line a second point near the
+    # target; a code that this predicts and that has not run yet runs too, at every temperature,
+    # until the prediction names a code that has run. The best code run at 27 C is kept.
+    measured = {}
+    by_code = {}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         runs = {code: pool.submit(run, code, 27, work, header, netlist) for code in SEARCH_CODES}
-    measured = {code: job.result() for code, job in runs.items()}
-    low, high = SEARCH_CODES
-    slope = (1 / measured[high] - 1 / measured[low]) / (high - low)
-    if slope <= 0:
-        sys.exit(f"trim: 1/f does not rise with the code ({measured})")
-    predicted = low + (1 / TARGET_MHZ - 1 / measured[low]) / slope
-    best = min(63, max(0, round(predicted)))
-    # The predicted code and both neighbours run together, so the search takes one more round.
-    candidates = [code for code in (best - 1, best, best + 1) if 0 <= code <= 63 and code not in measured]
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        runs = {code: pool.submit(run, code, 27, work, header, netlist) for code in candidates}
-    measured.update({code: job.result() for code, job in runs.items()})
-    best = min(measured, key=lambda code: abs(measured[code] - TARGET_MHZ))
-
-    # DRIFT AT THE BEST CODE
-    by_temp = {27: measured[best]}
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        runs = {temp: pool.submit(run, best, temp, work, header, netlist) for temp in DRIFT_TEMPS if temp != 27}
-    by_temp.update({temp: job.result() for temp, job in runs.items()})
+        measured.update({code: job.result() for code, job in runs.items()})
+        low, high = SEARCH_CODES
+        slope = (1 / measured[high] - 1 / measured[low]) / (high - low)
+        if slope <= 0:
+            sys.exit(f"trim: 1/f does not rise with the code ({measured})")
+        anchor = low
+        for _ in range(MAX_ROUNDS):
+            code = predicted_code(anchor, measured[anchor], slope)
+            if code in by_code:
+                break
+            # A search code has run at 27 C already.
+            runs = {temp: pool.submit(run, code, temp, work, header, netlist)
+                    for temp in DRIFT_TEMPS if temp != 27 or code not in measured}
+            by_code[code] = {temp: job.result() for temp, job in runs.items()}
+            by_code[code].setdefault(27, measured.get(code))
+            measured[code] = by_code[code][27]
+            anchor = code
+        else:
+            sys.exit(f"trim: the prediction did not settle on a code in {MAX_ROUNDS} rounds ({measured})")
+    best = min(by_code, key=lambda code: abs(by_code[code][27] - TARGET_MHZ))
+    by_temp = by_code[best]
 
     print(f"code = {best}")
     print(f"f_best_mhz = {measured[best]:.6f}")
