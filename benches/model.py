@@ -26,8 +26,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 
 MODEL = ROOT / "rtl" / "kuttle_tick_model.sv"
-PARALLEL = 8                       # ngspice runs at a time, one thread each: the VCO runs, the kt_core
-                                   # pairs and the transistor loops each run in one round
+PARALLEL = 4                       # ngspice runs at a time, one thread each; eight at a time beside the
+                                   # other benches starved the power bench past its limit in a CI run
 TEMPS = (0, 27, 50, 70)
 CODE = 32
 CODES = (0, 32, 63)
