@@ -250,7 +250,7 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 
 - Attempt 5 (26 December): the charge tolerance again, with every deck's step held to 3 ns ("Long steps into the restorer stopped runs at the default charge tolerance"). At ngspice's default of 1e-14 a 30 us tt loop took 69 s against 111 s at 1e-15 with 5 ns steps, in one batch on a loaded machine, and the CI run took 4772 s of wall time and 34,441 s of user time against 9083 s and 65,485 s, but three of its runs stopped. The filter on the restorer's bias that followed spread the periods and was taken out. Sign-off now runs at 4e-15 with 3 ns steps, which took 72 s for the 30 us tt loop against 99 s at 1e-15 (both without a step limit); its CI run with the restorer's capacitor on R1 took 7363 s of wall time and 53,988 s of user time, over the 120-minute limit and 4.1 times the 30-minute aim.
 
-- Attempt 6 (26 December, night): fewer runs, since the solver settings leave little. The first 30 us of the tt loop deck that signoff sim wrote (dead supply, divider co-simulated), six direct runs at once beside two other ngspice runs of ours on this machine, took 93 s of one core at chgtol 4e-15 with 3 ns steps, 95 s with no step limit, 98 s with 5 ns steps, 78 s at 1e-14 with 3 ns steps, 80 s at 1e-14 with 5 ns steps and 128 s at 1e-15 with 3 ns steps. The truncation error already holds the steps under 3 ns, so the limit costs nothing, and the default tolerance would save only a sixth against the stops recorded above. The trim search now runs the code that the line through codes 16 and 48 predicts at all four temperatures at once, and then checks it against the line through its own frequency; a code that this names and that has not run runs the same way. That is 6 loop runs a corner in two rounds, against 8 in three (the predicted code and both neighbours at 27 C, then the drift). At tt it chose code 42 again, with the same figures as the CI run with the restorer's capacitor: 0.998627 MHz, 0.1373 % and a drift of 0.2535 % (signoff sim trim at tt, 26 December, 19 minutes of wall time beside the model bench). The model bench also ran up to eight ngspice runs at a time for a while, so that its five VCO runs and eight kt_core runs each took one round. In the CI run of that commit (clean clone, empty HOME, 8 cores) the trim search gave the same codes and figures at all three corners as the CI run before it, and the flow took 4 minutes, but the power bench passed its 25 minutes while the three model benches held up to 24 ngspice runs beside it: its divider run had reached 45.3 of its 52 us. That run was stopped after about 95 minutes, with the model bench at fast_hot and the faults group not yet ended (the model bench gave 0.0812 % at tt and 0.1555 % at slow_cold). The model bench runs four at a time again, and the power bench has 60 minutes. signoff sim model at tt, with four at a time, took 462 s of wall time and 1569 s of user time, with 0.0812 % as in the CI run with the restorer's capacitor.
+- Attempt 6 (26 December, night): fewer runs, since the solver settings leave little. The first 30 us of the tt loop deck that signoff sim wrote (dead supply, divider co-simulated), six direct runs at once beside two other ngspice runs of ours on this machine, took 93 s of one core at chgtol 4e-15 with 3 ns steps, 95 s with no step limit, 98 s with 5 ns steps, 78 s at 1e-14 with 3 ns steps, 80 s at 1e-14 with 5 ns steps and 128 s at 1e-15 with 3 ns steps. The truncation error already holds the steps under 3 ns, so the limit costs nothing, and the default tolerance would save only a sixth against the stops recorded above. The trim search now runs the code that the line through codes 16 and 48 predicts at all four temperatures at once, and then checks it against the line through its own frequency; a code that this names and that has not run runs the same way. That is 6 loop runs a corner in two rounds, against 8 in three (the predicted code and both neighbours at 27 C, then the drift). At tt it chose code 42 again, with the same figures as the CI run with the restorer's capacitor: 0.998627 MHz, 0.1373 % and a drift of 0.2535 % (signoff sim trim at tt, 26 December, 19 minutes of wall time beside the model bench). The model bench also ran up to eight ngspice runs at a time for a while, so that its five VCO runs and eight kt_core runs each took one round. In the CI run of that commit (clean clone, empty HOME, 8 cores) the trim search gave the same codes and figures at all three corners as the CI run before it, and the flow took 4 minutes, but the power bench passed its 25 minutes while the three model benches held up to 24 ngspice runs beside it: its divider run had reached 45.3 of its 52 us. That run was stopped after about 95 minutes, with the model bench at fast_hot and the faults group not yet ended (the model bench gave 0.0812 % at tt and 0.1555 % at slow_cold). The model bench runs four at a time again, and the power bench has 60 minutes. signoff sim model at tt, with four at a time, took 462 s of wall time and 1569 s of user time, with 0.0812 % as in the CI run with the restorer's capacitor. The CI run of the commit that does so (27 December, `.ci/run` on a clean clone with an empty HOME, 8 cores, no other runs of ours) ended with SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with only the four pending rows failing, all three planted faults caught and no run stopped; the exit status was not recorded. Its figures are those of the CI run with the restorer's capacitor (power 2.2657 uW; model agreement 0.0812, 0.1555 and 0.0639 % at tt, slow_cold and fast_hot). It took 8147 s of wall time and 59,892 s of user time, over the 120-minute limit and 4.5 times the 30-minute aim: the spec group took 6867 s and the faults group 1231 s, the power bench 1795 s, the model bench 1003 to 1080 s a corner and the flow 266 s. The user time rose from 53,988 s although the trim search ran 18 loop runs in place of 24 and nothing else changed in what ran, which points to a slower machine that night rather than more work.
 
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
