@@ -26,8 +26,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 
 MODEL = ROOT / "rtl" / "kuttle_tick_model.sv"
-PARALLEL = 4                       # ngspice runs at a time, one thread each; eight at a time beside the
-                                   # other benches starved the power bench past its limit in a CI run
+PARALLEL = 4                       # ngspice runs at a time, one thread each; sign-off runs three corners
+                                   # at once beside the other benches, so more would only crowd them
 TEMPS = (0, 27, 50, 70)
 CODE = 32
 CODES = (0, 32, 63)

@@ -137,11 +137,11 @@ def main():
             code = predicted_code(anchor, measured[anchor], slope)
             if code in by_code:
                 break
-            # A search code has run at 27 C already.
+            # A search code keeps the run that it had at 27 C.
+            known = {27: measured[code]} if code in measured else {}
             runs = {temp: pool.submit(run, code, temp, work, header, netlist)
-                    for temp in DRIFT_TEMPS if temp != 27 or code not in measured}
-            by_code[code] = {temp: job.result() for temp, job in runs.items()}
-            by_code[code].setdefault(27, measured.get(code))
+                    for temp in DRIFT_TEMPS if temp not in known}
+            by_code[code] = known | {temp: job.result() for temp, job in runs.items()}
             measured[code] = by_code[code][27]
             anchor = code
         else:

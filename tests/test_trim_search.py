@@ -23,7 +23,7 @@ def law(f32, bump=None):
 
 
 def search(monkeypatch, tmp_path, f_mhz):
-    """Run trim.main with the law in place of ngspice; the runs made and the printed figures."""
+    """Put the law in place of trim.run; the list that the runs made will fill."""
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(".subckt kt_core a b\n.ends\n")
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(netlist)),
