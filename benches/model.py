@@ -26,8 +26,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 
 MODEL = ROOT / "rtl" / "kuttle_tick_model.sv"
-PARALLEL = 4                       # ngspice runs at a time, one thread each; sign-off runs three corners
-                                   # at once beside the other benches, so more would only crowd them
+PARALLEL = 8                       # ngspice runs at a time, one thread each: each phase's runs (five VCO
+                                   # runs, eight kt_core runs, four loops) go in one round, since the rounds
+                                   # run one after another and the planted fault reruns the bench at every
+                                   # corner with little else beside it
 TEMPS = (0, 27, 50, 70)
 CODE = 32
 CODES = (0, 32, 63)

@@ -233,7 +233,8 @@ DR-5, CPU time
 - 185 us loop runs, the committed loop deck with the sign-off options (second-order gear, reltol 1e-4, a 1e12 ohm shunt, chgtol 1e-15), after the new non-overlap generator and the merged array (direct runs, 24 December): 302 s of one core at tt, 209 s at slow_cold process at 27 C and 1.2 V, 196 s at slow_cold, 432 s at fast_hot process at 27 C and 1.2 V, and 426 s at fast_hot. That is 106 to 233 s per 100 us against the budget of 60 s, still over by a factor of 1.8 to 3.9. Before these changes the same deck took 497 s at tt.
 - The power deck with the divider at first order ran at about 28 s per us (see the design failures), too long for sign-off. The power bench now runs the loop with the divider co-simulated, then the divider's transistors alone on the loop's CLK: 717 s of one core at tt, 2.2496 uW (signoff sim, 25 December, with other runs of ours on the machine).
 - The whole CI run (`.ci/run` on a clean clone, 24 December) took 5403 s of wall time on 8 cores: under the 120-minute limit, three times the 30-minute aim. The supply deck (9 runs of 620 us), the 30 mismatch samples and the trim search (8 loop runs a corner) make most of it.
-- 26 December: at chgtol 1e-15 the whole CI run took 9083 s, over the 120-minute limit. At ngspice's default of 1e-14, with every deck's step held to 3 ns, it took 4772 s, but three runs stopped at the restorer's second stage. Sign-off now runs at 4e-15 with 3 ns steps, about 1.4 times faster than 1e-15 on a 30 us tt loop; with the restorer's capacitor on R1 its CI run took 7363 s with no stop, still over the limit (record of design failures, "Long steps into the restorer stopped runs at the default charge tolerance").
+- 26 December: at chgtol 1e-15 the whole CI run took 9083 s, over the 120-minute limit. At ngspice's default of 1e-14, with every deck's step held to 3 ns, it took 4772 s, but three runs stopped at the restorer's second stage. Sign-off then ran at 4e-15 with 3 ns steps, about 1.4 times faster than 1e-15 on a 30 us tt loop; with the restorer's capacitor on R1 its CI runs took 7363 and 8147 s with no stop, still over the limit (record of design failures, "Long steps into the restorer stopped runs at the default charge tolerance").
+- 27 December: every transistor is evaluated at every Newton iteration, and the iterations sit at the edges, not at the ring's 3 ns steps. With the non-overlap generator's delay cells cut to two inverters, the KLU solver, 5.1 fF on the restorer's R3 and sign-off back at 1e-14 with 3 ns steps (84 stop-test runs of 100 us without a stop), a tt loop run with the divider's pins took 228 s of one core for 100 us against 324 s before, in one batch on a loaded machine (record of design failures, "Cost of a loop run", attempt 7).
 
 Loop at tt (signoff sim loop --corner tt, 24 December)
 
@@ -330,11 +331,11 @@ Each block's shortest bench ran once at four crossings: ss_1v1_0c (ss, wcs passi
      - 12.8 us
      - 23.2 us
      - 13.6 us
-   * - blk_nonoverlap, gaps PHI1 to PHI2 / PHI2 to PHI1
-     - 4.79 / 4.79 ns
-     - 4.64 / 4.61 ns
-     - 5.95 / 5.94 ns
-     - 3.06 / 3.02 ns
+   * - blk_nonoverlap, gaps PHI1 to PHI2 / PHI2 to PHI1, delay cells of two inverters (signoff sim, 27 December)
+     - 4.85 / 4.85 ns
+     - 4.48 / 4.49 ns
+     - 5.66 / 5.66 ns
+     - 2.95 / 2.95 ns
    * - blk_divider, from its operating point, step held to 10 ns (signoff sim, 25 December)
      - 16 periods, 1 period wide, 0.169 uW
      - 16 periods, 1 period wide, 0.710 uW

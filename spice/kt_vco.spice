@@ -34,6 +34,7 @@ XMR2N R2 R1 R2N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 XMR2NS R2N VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR3P R3 R2 VDDO VDDO sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ slightly long, caps the current while R2 is mid-rail
 XMR3N R3 R2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCR3 R3 VSS cap_cmim w=1.8u l=1.8u   $ 5.1 fF, as on R1: slows R3's edge, which kicks back through XMR3P/XMR3N's overlap into R2, a node that only the starved second stage holds
 
 * OUTPUT
 XMOP CLK R3 VDDO VDDO sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ about 1 ns edges on the CLK load, 2.5 ns at ss and 1.1 V

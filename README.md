@@ -20,7 +20,7 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-From the bench outputs and sign-off's report of the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). That run used a charge tolerance (chgtol) of 1e-15 with no limit on the step. Sign-off now runs at 4e-15 with steps of 3 ns at most (record of design failures). Since then the VCO's restorer has 5.1 fF on its first node, R1, which moved the locked tt frequency by -0.17 % in a direct run of the loop deck with the divider's pins (record of design failures); the figures here were not rerun. The CI run of 26 December with the restorer's capacitor on R1 took 7363 s of wall time at this setting, with no stop, 163 s over the 120-minute limit (record of design failures). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up, stability and model benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with every failure on the pending list, and each of the four planted faults was caught by its row. The figures of the rows that the earlier runs also had are the same as in the CI runs of 24 and 25 December. Rows that are missed stand in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner, the noise estimate and the main curves.
+From the bench outputs and sign-off's report of the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). That run used a charge tolerance (chgtol) of 1e-15 with no limit on the step. Sign-off now runs at ngspice's default chgtol of 1e-14 with steps of 3 ns at most and the KLU solver, and the non-overlap generator's delay cells and a capacitor on the restorer's R3 have changed since (record of design failures). Since then the VCO's restorer has 5.1 fF on its first node, R1, which moved the locked tt frequency by -0.17 % in a direct run of the loop deck with the divider's pins (record of design failures); the figures here were not rerun. The CI run of 26 December with the restorer's capacitor on R1 took 7363 s of wall time at chgtol 4e-15, with no stop, 163 s over the 120-minute limit (record of design failures). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up, stability and model benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with every failure on the pending list, and each of the four planted faults was caught by its row. The figures of the rows that the earlier runs also had are the same as in the CI runs of 24 and 25 December. Rows that are missed stand in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner, the noise estimate and the main curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

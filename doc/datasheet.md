@@ -47,7 +47,7 @@ Rows stated at 27 C and 1.2 V are run at each corner's process and passives with
 
 ## Performance
 
-All figures are from the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). That run used a charge tolerance (chgtol) of 1e-15 with no limit on the step. Sign-off now runs at 4e-15 with steps of 3 ns at most. Since then the VCO's restorer has 5.1 fF on its first node, R1, which moved the locked tt frequency by -0.17 % in a direct run of the loop deck with the divider's pins (record of design failures); the figures here were not rerun. The CI run of 26 December with the restorer's capacitor on R1 took 7363 s of wall time at this setting, with no stop, 163 s over the 120-minute limit (record of design failures). kt_core is simulated from its layout, extracted by Magic in the same run, and the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop. Sign-off labels every row "on the schematic", since this configuration judges models, and names in its notes the cells that have no layout.
+All figures are from the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). That run used a charge tolerance (chgtol) of 1e-15 with no limit on the step. Sign-off now runs at ngspice's default chgtol of 1e-14 with steps of 3 ns at most and the KLU solver, and the non-overlap generator's delay cells and a capacitor on the restorer's R3 have changed since. Since then the VCO's restorer has 5.1 fF on its first node, R1, which moved the locked tt frequency by -0.17 % in a direct run of the loop deck with the divider's pins (record of design failures); the figures here were not rerun. The CI run of 26 December with the restorer's capacitor on R1 took 7363 s of wall time at chgtol 4e-15, with no stop, 163 s over the 120-minute limit (record of design failures). kt_core is simulated from its layout, extracted by Magic in the same run, and the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop. Sign-off labels every row "on the schematic", since this configuration judges models, and names in its notes the cells that have no layout.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ Real-number model against the transistor loop at code 32 (model bench, CI run of
 
 - The fast_hot corner cannot be trimmed to 1 MHz. Both passives sit at bcs there, so R·Cs is about 0.72 of its typical value, against 1.33 at slow_cold, and the 6-bit trim of 0.86 % steps spans 1.54 to 1 against the 1.82 to 1 that both corners need. Code 63 leaves 21.7 %, and the untrimmed frequency is 1.471 MHz. Drift at fast_hot follows the search to code 63 (1.252 %). Three attempts at the trim array are recorded in the record of design failures, the best about 6.6 % at fast_hot. A range pin beyond the 6-bit trim is the way out.
 - Recovery after a 0.1 V supply step takes 58.4 us at slow_cold and 0 C against our own 25 us row, because the ring runs faster on a lower supply at a held control voltage. Three attempts are recorded.
-- A loop run costs about 226 s of one core per 100 us at tt against a 60 s budget at chgtol 1e-15, the tolerance of the figures above, and at that tolerance the CI run of 26 December took 9083 s of wall time on 8 cores, over the 120-minute limit. ngspice's default of 1e-14 halves the cost but stopped three runs of a CI run at the VCO's restorer, even with 3 ns steps. Sign-off now runs at 4e-15 with 3 ns steps, about 1.4 times faster than 1e-15; with the restorer's capacitor on R1 its CI run took 7363 s, still over the limit.
+- A loop run costs about 226 s of one core per 100 us at tt against a 60 s budget at chgtol 1e-15, the tolerance of the figures above, and the CI runs of 26 and 27 December took 7363 and 8147 s of wall time on 8 cores, over the 120-minute limit. Sign-off now runs at ngspice's default of 1e-14 with 3 ns steps and the KLU solver, with eight transistors fewer in the non-overlap generator and 5.1 fF on the restorer's R1 and R3; a tt loop run then took 228 s of one core per 100 us against 324 s before, in one batch on a loaded machine (record of design failures).
 - The divider's transistor netlist runs in the power bench only with its step held to 10 ns. Every other bench co-simulates its gate-level netlist.
 
 Each of these stands in signoff/pending with its figure.

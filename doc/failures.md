@@ -20,7 +20,7 @@ The loop, supply and mismatch runs stopped with "timestep too small" at fixed ti
 
 The generator alone, clocked at 1 MHz for 300 us at fast_hot process, 27 C and 1.2 V, stopped at 146 us (reltol 1e-4), 254 us (reltol 1e-4 with 0.5 fF on every inner node) and 152 us (reltol 1e-3). The VCO alone ran the same 300 us at both tolerances.
 
-Fix: each phase's NOR now waits for the other phase through four inverters (three of L = 2 um), a 3.8 to 4.8 ns gap over the corners (blk_nonoverlap, direct runs at tt, ss and ff). The new generator alone ran the 300 us at reltol 1e-4 and 1e-3 at that corner, and at slow_cold. Loop runs of 185 us with it and the merged array ran to the end at tt, at slow_cold and fast_hot process at 27 C and 1.2 V, and at slow_cold and fast_hot (direct runs, 24 December), where all five had stopped before. It draws 0.112 uW at tt against 0.084 uW before, over the 0.1 uW budget line.
+Fix: each phase's NOR waits for the other phase through four inverters (three of L = 2 um), a 3.8 to 4.8 ns gap over the corners (blk_nonoverlap, direct runs at tt, ss and ff). Since 27 December each delay is one inverter of L = 6 um and a short one, with the same gaps ("Cost of a loop run", attempt 7). The new generator alone ran the 300 us at reltol 1e-4 and 1e-3 at that corner, and at slow_cold. Loop runs of 185 us with it and the merged array ran to the end at tt, at slow_cold and fast_hot process at 27 C and 1.2 V, and at slow_cold and fast_hot (direct runs, 24 December), where all five had stopped before. It draws 0.112 uW at tt against 0.084 uW before, over the 0.1 uW budget line.
 
 At reltol 1e-3 the same five loop runs still stop, between 13 and 44 us, now in the VCO ring, so the sign-off options keep reltol 1e-4.
 
@@ -228,6 +228,8 @@ Fix as it stands: 5.1 fF on R1 (kt_vco), with sign-off at 4e-15 and 3 ns steps. 
 
 The CI run of the commit that brings the capacitor (26 December, `.ci/run` on a clean clone with an empty HOME, 8 cores, no other runs of ours after its first minute) had no stop in any run: SIGNOFF PASS for kt_core, SIGNOFF OPEN for the clock with only the four pending rows failing, each planted fault caught, exit status 0. It took 7363 s of wall time and 53,988 s of user time, 163 s over the 120-minute limit; the spec group took 6323 s and the faults group 993 s. Its figures at tt: 1.066155 MHz untrimmed, code 42 trimmed to 0.1373 %, drift 0.2535 %, power 2.2657 uW (restorer 0.1191 uW against 0.1029), start-up 88.8 us, overshoot 7.39 %, model agreement 0.0812 %, mismatch sigma/mean 0.449 %; at slow_cold 0.80813 MHz, code 4, 0.2902 %, drift 0.6698 %, recovery 59.1 us; at fast_hot 1.46793 MHz and code 63 at 21.419 %.
 
+Fourth attempt (27 December): 5.1 fF of MIM capacitance on R3 as well, for the coupling of R3's edge back into R2 that the capacitor on R1 left, and sign-off back at ngspice's default charge tolerance of 1e-14, with 3 ns steps and the KLU solver. The non-overlap generator's delay cells had become one long inverter and a short one ("Cost of a loop run", attempt 7). The stop test was the loop deck with the divider's pins, from a dead supply, 100 us, at the sign-off settings (direct runs on copies of the supply decks that the CI run of the commit giving the power bench 60 minutes wrote, with the extracted kt_core of that run and the new blocks, 27 December): at tt, slow_cold and fast_hot at their own conditions, codes 0, 9, 18, 27, 36, 45, 54 and 63, 24 runs with the capacitor on R3 and 24 without it; the same at codes 0 and 63 with steps of 5 ns, 6 runs each way; and with the capacitor, 24 runs at codes 4, 22, 40 and 58 at tt at 0 and 70 C, slow_cold process at 27 and 70 C and fast_hot process at 0 and 27 C, each at its corner's supply. None of the 84 runs stopped. Since no run without the capacitor on R3 stopped either, the counts do not show that it is needed; it stays because it mends the same coupling as the one on R1, and it moved the locked frequency by 0.013 % or less in these runs. On the tt loop with the divider co-simulated, signoff sim gave 1.06614 MHz and a lock at 83.2 us against 1.066155 MHz in the CI run with the capacitor on R1 alone at 4e-15.
+
 ## Cost of a loop run
 
 At the sign-off options (185 us loop runs, direct runs of the committed deck, 24 December):
@@ -251,6 +253,10 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 - Attempt 5 (26 December): the charge tolerance again, with every deck's step held to 3 ns ("Long steps into the restorer stopped runs at the default charge tolerance"). At ngspice's default of 1e-14 a 30 us tt loop took 69 s against 111 s at 1e-15 with 5 ns steps, in one batch on a loaded machine, and the CI run took 4772 s of wall time and 34,441 s of user time against 9083 s and 65,485 s, but three of its runs stopped. The filter on the restorer's bias that followed spread the periods and was taken out. Sign-off now runs at 4e-15 with 3 ns steps, which took 72 s for the 30 us tt loop against 99 s at 1e-15 (both without a step limit); its CI run with the restorer's capacitor on R1 took 7363 s of wall time and 53,988 s of user time, over the 120-minute limit and 4.1 times the 30-minute aim.
 
 - Attempt 6 (26 December, night): fewer runs, since the solver settings leave little. The first 30 us of the tt loop deck that signoff sim wrote (dead supply, divider co-simulated), six direct runs at once beside two other ngspice runs of ours on this machine, took 93 s of one core at chgtol 4e-15 with 3 ns steps, 95 s with no step limit, 98 s with 5 ns steps, 78 s at 1e-14 with 3 ns steps, 80 s at 1e-14 with 5 ns steps and 128 s at 1e-15 with 3 ns steps. The truncation error already holds the steps under 3 ns, so the limit costs nothing, and the default tolerance would save only a sixth against the stops recorded above. The trim search now runs the code that the line through codes 16 and 48 predicts at all four temperatures at once, and then checks it against the line through its own frequency; a code that this names and that has not run runs the same way. That is 6 loop runs a corner in two rounds, against 8 in three (the predicted code and both neighbours at 27 C, then the drift). At tt it chose code 42 again, with the same figures as the CI run with the restorer's capacitor: 0.998627 MHz, 0.1373 % and a drift of 0.2535 % (signoff sim trim at tt, 26 December, 19 minutes of wall time beside the model bench). The model bench also ran up to eight ngspice runs at a time for a while, so that its five VCO runs and eight kt_core runs each took one round. In the CI run of that commit (clean clone, empty HOME, 8 cores) the trim search gave the same codes and figures at all three corners as the CI run before it, and the flow took 4 minutes, but the power bench passed its 25 minutes while the three model benches held up to 24 ngspice runs beside it: its divider run had reached 45.3 of its 52 us. That run was stopped after about 95 minutes, with the model bench at fast_hot and the faults group not yet ended (the model bench gave 0.0812 % at tt and 0.1555 % at slow_cold). The model bench runs four at a time again, and the power bench has 60 minutes. signoff sim model at tt, with four at a time, took 462 s of wall time and 1569 s of user time, with 0.0812 % as in the CI run with the restorer's capacitor. The CI run of the commit that does so (27 December, `.ci/run` on a clean clone with an empty HOME, 8 cores, no other runs of ours) ended with SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with only the four pending rows failing, all three planted faults caught and no run stopped; the exit status was not recorded. Its figures are those of the CI run with the restorer's capacitor (power 2.2657 uW; model agreement 0.0812, 0.1555 and 0.0639 % at tt, slow_cold and fast_hot). It took 8147 s of wall time and 59,892 s of user time, over the 120-minute limit and 4.5 times the 30-minute aim: the spec group took 6867 s and the faults group 1231 s, the power bench 1795 s, the model bench 1003 to 1080 s a corner and the flow 266 s. The user time rose from 53,988 s although the trim search ran 18 loop runs in place of 24 and nothing else changed in what ran, which points to a slower machine that night rather than more work.
+
+  The project's CI of the commit after that run, which changed only the trim search's bookkeeping and comments, did not end within its 120 minutes either.
+
+- Attempt 7 (27 December): transistors and edges. The locked tt loop (the mismatch deck at nominal models, divider pins, 14 us from the nominal lock with every node saved, the last 10 us classed by the node that moved most in each step; direct run) held 579 accepted points a microsecond: 277 while only the ring moved, every one at the 3 ns limit, 169 in the non-overlap generator's delay cells at a median step of 0.09 ns, 75 in the restorer, 28 at the start-up aid's switches and 30 elsewhere. Raising the limit to 5, 10 or 20 ns cut the accepted points of that run from 8,132 to 6,518, 5,708 and 5,646, but the Newton iterations only from 38,403 to between 34,728 and 35,927, and the CPU time hardly: the points at the limit converge in few iterations, and the iterations sit at the edges. Each iteration evaluates every transistor: 40 static transistors added to the same run raised its load time by 45 %, and 30 more rsil and rhigh devices by 3 %. So the non-overlap generator's delay cells are now one inverter of L = 6 um and a short one in place of three of L = 2 um and a short one, eight transistors fewer with the same gaps (within 0.3 ns at every crossing, "Crossings" in the design review), and the sign-off uses the KLU solver. The tt loop with the divider's pins, code 32, 100 us from a dead supply, five runs at once beside six other runs of ours on the 8 cores (direct runs, 27 December): 324 s of one core as before, 306 s with KLU, 267 s with the new delay cells as well, 235 s at chgtol 1e-14 and 228 s with the capacitor on R3 too (fourth attempt under "Long steps into the restorer stopped runs at the default charge tolerance"), 30 % less in all. The model bench runs eight ngspice runs at a time again: its rounds run one after another, and in the faults group, where its planted fault reruns it at every corner with little else beside it, a round of four left cores idle (the faults group took 1231 s in the CI run of 27 December, where its work would have filled the 8 cores for about 630 s).
 
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
