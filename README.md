@@ -20,25 +20,25 @@ kuttle-tick is a 1 MHz frequency-locked wake-up clock for a wearable health patc
 
 ## Results
 
-From the bench outputs and sign-off's report of the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). That run used a charge tolerance (chgtol) of 1e-15 with no limit on the step. Sign-off now runs at ngspice's default chgtol of 1e-14 with steps of 3 ns at most and the KLU solver, and the non-overlap generator's delay cells and a capacitor on the restorer's R3 have changed since (record of design failures). Since then the VCO's restorer has 5.1 fF on its first node, R1, which moved the locked tt frequency by -0.17 % in a direct run of the loop deck with the divider's pins (record of design failures); the figures here were not rerun. The CI run of 26 December with the restorer's capacitor on R1 took 7363 s of wall time at chgtol 4e-15, with no stop, 163 s over the 120-minute limit (record of design failures). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up, stability and model benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with every failure on the pending list, and each of the four planted faults was caught by its row. The figures of the rows that the earlier runs also had are the same as in the CI runs of 24 and 25 December. Rows that are missed stand in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner, the noise estimate and the main curves.
+From the bench outputs and sign-off's report of the CI run of 27 December on the commit that brings the non-overlap generator's two-inverter delay cells and sign-off at ngspice's default charge tolerance (`.ci/run` on a clean clone with an empty HOME, 8 cores, 6155 s of wall time). Sign-off runs at chgtol 1e-14 with steps of 3 ns at most and the KLU solver (record of design failures). kt_core (bias, trimmed array, converter and comparator) was simulated from its layout, drawn and extracted by Magic in the same run, in the loop, trim, supply, mismatch, start-up, stability and model benches; the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop; the power bench runs the loop with it that way, on the schematics of kt_core's blocks so that each has its own supply, then the divider's transistor netlist alone, clocked by that loop's CLK, and adds the two (benches/power.py). Sign-off labels every row "on the schematic" because this configuration judges models; its notes name the cells simulated with no layout. The run ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock, with every failure on the pending list, and each of the four planted faults was caught by its row. Rows that are missed stand in signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner, the noise estimate and the main curves.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| f_untrimmed | 0.75 to 1.25 MHz | 1.471 MHz (0.809 at slow_cold, 1.068 at tt) | fast_hot process, 27 C, 1.2 V | missed at fast_hot, pending |
-| f_trimmed | at most 0.6 % | 21.7 % at code 63 (0.043 % at tt, code 42; 0.126 % at slow_cold, code 4) | fast_hot | missed at fast_hot, pending |
-| drift | at most 1 % from the 27 C frequency | 1.252 % (0.265 % at tt, 0.658 % at slow_cold) | fast_hot | missed at fast_hot, pending |
-| line | at most 0.4 % | 0.135 % (0.015 to 0.135, nine runs) | slow_cold, 0 C | met |
-| mismatch | sigma/mean at most 1.5 % | 0.445 %, 30 of 30 samples | tt | met |
-| startup | at most 150 us | 113.3 us (77.3 to 113.3) | slow_cold | met |
-| power | at most 6 uW | 2.250 uW (divider 0.257, bias and converter 1.324, comparator 0.324) | tt | met |
-| power_low (stretch) | at most 3 uW | 2.250 uW | tt | met |
+| f_untrimmed | 0.75 to 1.25 MHz | 1.468 MHz (0.808 at slow_cold, 1.066 at tt) | fast_hot process, 27 C, 1.2 V | missed at fast_hot, pending |
+| f_trimmed | at most 0.6 % | 21.4 % at code 63 (0.139 % at tt, code 42; 0.293 % at slow_cold, code 4) | fast_hot | missed at fast_hot, pending |
+| drift | at most 1 % from the 27 C frequency | 1.225 % (0.253 % at tt, 0.670 % at slow_cold) | fast_hot | missed at fast_hot, pending |
+| line | at most 0.4 % | 0.111 % (0.005 to 0.111, nine runs) | slow_cold, 0 C | met |
+| mismatch | sigma/mean at most 1.5 % | 0.449 %, 30 of 30 samples | tt | met |
+| startup | at most 150 us | 113.2 us (74.6 to 113.2) | slow_cold | met |
+| power | at most 6 uW | 2.258 uW (divider 0.257, bias and converter 1.321, comparator 0.324) | tt | met |
+| power_low (stretch) | at most 3 uW | 2.258 uW | tt | met |
 | trim_step | at most 0.9 % | 0.870 % (0.859 to 0.870) | fast_hot | met |
-| drift_typical (stretch) | at most 0.4 % from the 27 C frequency | 0.265 % | tt | met |
-| function_tt | 0.90 to 1.10 MHz | 1.068 MHz | tt | met |
+| drift_typical (stretch) | at most 0.4 % from the 27 C frequency | 0.253 % | tt | met |
+| function_tt | 0.90 to 1.10 MHz | 1.066 MHz | tt | met |
 | function_corners | locked, WAKE every 16 periods | locked at every corner | all three | met |
-| stability | at most 20 % | 10.9 % (4.1 to 10.9) | slow_cold | met |
-| supply_step (own row) | at most 25 us | 58.4 us | slow_cold, 0 C | missed, pending |
-| model_agreement | at most 0.3 % | 0.143 % (0.063 to 0.143) | slow_cold | met |
+| stability | at most 20 % | 11.3 % (3.9 to 11.3) | slow_cold | met |
+| supply_step (own row) | at most 25 us | 59.1 us | slow_cold, 0 C | missed, pending |
+| model_agreement | at most 0.3 % | 0.157 % (0.066 to 0.157) | slow_cold | met |
 | divider_bench | 0 failures | 0, bench and reset test on the RTL and the gate-level netlist | tt | met |
 | divider_route | 0 violations | 0 routing, antenna and DRC violations | routed divider, the flow's KLayout deck without density rules | met |
 | divider_setup | at least 0 ns | 18.756 ns (19.366 at fast) | slow Liberty, 5 % derate, the 20 ns bound on the asynchronous inputs | met |

@@ -47,31 +47,31 @@ Rows stated at 27 C and 1.2 V are run at each corner's process and passives with
 
 ## Performance
 
-All figures are from the CI run of 25 December on the commit that brings the model bench, the divider's bench and flow, and the noise estimate (`.ci/run` on a clean clone, 8 cores, 5961 s of wall time). That run used a charge tolerance (chgtol) of 1e-15 with no limit on the step. Sign-off now runs at ngspice's default chgtol of 1e-14 with steps of 3 ns at most and the KLU solver, and the non-overlap generator's delay cells and a capacitor on the restorer's R3 have changed since. Since then the VCO's restorer has 5.1 fF on its first node, R1, which moved the locked tt frequency by -0.17 % in a direct run of the loop deck with the divider's pins (record of design failures); the figures here were not rerun. The CI run of 26 December with the restorer's capacitor on R1 took 7363 s of wall time at chgtol 4e-15, with no stop, 163 s over the 120-minute limit (record of design failures). kt_core is simulated from its layout, extracted by Magic in the same run, and the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop. Sign-off labels every row "on the schematic", since this configuration judges models, and names in its notes the cells that have no layout.
+All figures are from the CI run of 27 December on the commit that brings the non-overlap generator's two-inverter delay cells and sign-off at ngspice's default charge tolerance (`.ci/run` on a clean clone with an empty HOME, 8 cores, 6155 s of wall time), at chgtol 1e-14 with steps of 3 ns at most and the KLU solver. kt_core is simulated from its layout, extracted by Magic in the same run, and the VCO, the non-overlap generator and the start-up aid from their schematics. The divider is its gate-level netlist co-simulated in Icarus in every loop. Sign-off labels every row "on the schematic", since this configuration judges models, and names in its notes the cells that have no layout.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Untrimmed f, code 32, 27 C, 1.2 V | 0.75 to 1.25 MHz | 1.068 | 0.809 | 1.471 | extracted core | missed at fast_hot |
-| Trimmed f error, 27 C, 1.2 V | at most 0.6 % | 0.043 % (code 42) | 0.126 % (code 4) | 21.7 % (code 63) | extracted core | missed at fast_hot |
-| Drift, largest change from the 27 C frequency over 0 to 70 C, trimmed | at most 1.0 % | 0.265 % | 0.658 % | 1.252 % | extracted core | missed at fast_hot |
-| Drift at typical, largest change from the 27 C frequency (stretch) | at most 0.4 % | 0.265 % | | | extracted core | met |
-| Line, 1.1 to 1.3 V, worst of 0, 27, 70 C | at most 0.4 % | 0.030 % | 0.135 % | 0.089 % | extracted core | met |
-| Mismatch sigma/mean, 30 seeds | at most 1.5 % | 0.445 % | | | extracted core, 30 seeds | met |
-| Start-up after a 10 us ramp | at most 150 us | 88.5 us | 113.3 us | 77.3 us | extracted core | met |
-| Power, 1.2 V, 27 C, divider included | at most 6 uW | 2.250 uW | | | schematics, divider as transistors | met |
-| Power (stretch) | at most 3 uW | 2.250 uW | | | schematics, divider as transistors | met |
+| Untrimmed f, code 32, 27 C, 1.2 V | 0.75 to 1.25 MHz | 1.066 | 0.808 | 1.468 | extracted core | missed at fast_hot |
+| Trimmed f error, 27 C, 1.2 V | at most 0.6 % | 0.139 % (code 42) | 0.293 % (code 4) | 21.4 % (code 63) | extracted core | missed at fast_hot |
+| Drift, largest change from the 27 C frequency over 0 to 70 C, trimmed | at most 1.0 % | 0.253 % | 0.670 % | 1.225 % | extracted core | missed at fast_hot |
+| Drift at typical, largest change from the 27 C frequency (stretch) | at most 0.4 % | 0.253 % | | | extracted core | met |
+| Line, 1.1 to 1.3 V, worst of 0, 27, 70 C | at most 0.4 % | 0.046 % | 0.111 % | 0.086 % | extracted core | met |
+| Mismatch sigma/mean, 30 seeds | at most 1.5 % | 0.449 % | | | extracted core, 30 seeds | met |
+| Start-up after a 10 us ramp | at most 150 us | 88.8 us | 113.2 us | 74.6 us | extracted core | met |
+| Power, 1.2 V, 27 C, divider included | at most 6 uW | 2.258 uW | | | schematics, divider as transistors | met |
+| Power (stretch) | at most 3 uW | 2.258 uW | | | schematics, divider as transistors | met |
 | Largest trim step | at most 0.9 % | 0.862 % | 0.859 % | 0.870 % | schematic | met |
-| Locked f at typical, code 32 | 0.90 to 1.10 MHz | 1.068 | | | extracted core | met |
-| Lock at each corner's own supply and temperature, WAKE every 16 periods | locked | 1.068 MHz | 0.805 MHz | 1.452 MHz | extracted core | met |
-| Overshoot after a trim step of 8 codes | at most 20 % | 7.5 % | 10.9 % | 4.1 % | extracted core | met |
-| Recovery after a 0.1 V supply step, 0 C (own row) | at most 25 us | | 58.4 us | | extracted core | missed |
-| Model against transistors, code 32, 0 to 70 C | at most 0.3 % | 0.076 % | 0.143 % | 0.063 % | model and extracted core | met |
+| Locked f at typical, code 32 | 0.90 to 1.10 MHz | 1.066 | | | extracted core | met |
+| Lock at each corner's own supply and temperature, WAKE every 16 periods | locked | 1.066 MHz | 0.803 MHz | 1.449 MHz | extracted core | met |
+| Overshoot after a trim step of 8 codes | at most 20 % | 7.4 % | 11.3 % | 3.9 % | extracted core | met |
+| Recovery after a 0.1 V supply step, 0 C (own row) | at most 25 us | | 59.1 us | | extracted core | missed |
+| Model against transistors, code 32, 0 to 70 C | at most 0.3 % | 0.083 % | 0.157 % | 0.066 % | model and extracted core | met |
 | Divider bench and reset test failures | 0 | 0 | | | RTL and gate-level netlist | met |
 | Divider routing and DRC violations | 0 | 0 | | | routed layout | met |
 | Divider setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 18.756 ns | | | routed layout | met |
 | Divider hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.058 ns | | | routed layout | met |
 
-Power at tt splits into 1.324 uW for the bias and converter branches, 0.324 uW for the comparator, 0.116 uW for the ring, 0.103 uW for the restorer, 0.125 uW for the non-overlap generator and 0.257 uW for the divider. The divider's setup slack is set by the 20 ns bound given to RST_N and NSEL, which are asynchronous to CLK. The worst clocked path has 799 ns. The divider's DRC leaves out the density rules, which the chip's fill must meet.
+Power at tt splits into 1.321 uW for the bias and converter branches, 0.324 uW for the comparator, 0.115 uW for the ring, 0.122 uW for the restorer, 0.120 uW for the non-overlap generator and 0.257 uW for the divider. The divider's setup slack is set by the 20 ns bound given to RST_N and NSEL, which are asynchronous to CLK. The worst clocked path has 799 ns. The divider's DRC leaves out the density rules, which the chip's fill must meet.
 
 ## Frequency noise
 
@@ -96,31 +96,31 @@ kt_core (bias, trimmed array, converter and comparator) is drawn by layout/kt_co
 
 The curves are drawn by doc/plots.py from the benches' own outputs in the sign-off run named under each.
 
-Trimmed frequency over temperature at the best code of each corner (trim bench, CI run of 25 December):
+Trimmed frequency over temperature at the best code of each corner (trim bench, CI run of 27 December):
 
 ![f over temperature](f_temperature.png)
 
-Frequency over the trim code at 27 C and 1.2 V. The points are the trim search's runs, and the lines carry the linear law of 1/f in the code through the two search codes (trim bench, CI run of 25 December):
+Frequency over the trim code at 27 C and 1.2 V. The points are the trim search's runs, and the lines carry the linear law of 1/f in the code through the two search codes (trim bench, CI run of 27 December):
 
 ![f over code](f_code.png)
 
-Frequency of each period after a 10 us supply ramp from 0 V (startup bench, CI run of 25 December):
+Frequency of each period after a 10 us supply ramp from 0 V (startup bench, CI run of 27 December):
 
 ![start-up](startup.png)
 
-Frequency of each period through 0.1 V supply steps with 10 us ramps at slow_cold process and 0 C (supply bench, CI run of 25 December):
+Frequency of each period through 0.1 V supply steps with 10 us ramps at slow_cold process and 0 C (supply bench, CI run of 27 December):
 
 ![supply steps](supply_step.png)
 
-Real-number model against the transistor loop at code 32 (model bench, CI run of 25 December):
+Real-number model against the transistor loop at code 32 (model bench, CI run of 27 December):
 
 ![model against transistors](model.png)
 
 ## Out of reach and open
 
-- The fast_hot corner cannot be trimmed to 1 MHz. Both passives sit at bcs there, so R·Cs is about 0.72 of its typical value, against 1.33 at slow_cold, and the 6-bit trim of 0.86 % steps spans 1.54 to 1 against the 1.82 to 1 that both corners need. Code 63 leaves 21.7 %, and the untrimmed frequency is 1.471 MHz. Drift at fast_hot follows the search to code 63 (1.252 %). Three attempts at the trim array are recorded in the record of design failures, the best about 6.6 % at fast_hot. A range pin beyond the 6-bit trim is the way out.
-- Recovery after a 0.1 V supply step takes 58.4 us at slow_cold and 0 C against our own 25 us row, because the ring runs faster on a lower supply at a held control voltage. Three attempts are recorded.
-- A loop run costs about 226 s of one core per 100 us at tt against a 60 s budget at chgtol 1e-15, the tolerance of the figures above, and the CI runs of 26 and 27 December took 7363 and 8147 s of wall time on 8 cores, over the 120-minute limit. Sign-off now runs at ngspice's default of 1e-14 with 3 ns steps and the KLU solver, with eight transistors fewer in the non-overlap generator and 5.1 fF on the restorer's R1 and R3; a tt loop run then took 228 s of one core per 100 us against 324 s before, in one batch on a loaded machine (record of design failures).
+- The fast_hot corner cannot be trimmed to 1 MHz. Both passives sit at bcs there, so R·Cs is about 0.72 of its typical value, against 1.33 at slow_cold, and the 6-bit trim of 0.86 % steps spans 1.54 to 1 against the 1.82 to 1 that both corners need. Code 63 leaves 21.4 %, and the untrimmed frequency is 1.468 MHz. Drift at fast_hot follows the search to code 63 (1.225 %). Three attempts at the trim array are recorded in the record of design failures, the best about 6.6 % at fast_hot. A range pin beyond the 6-bit trim is the way out.
+- Recovery after a 0.1 V supply step takes 59.1 us at slow_cold and 0 C against our own 25 us row, because the ring runs faster on a lower supply at a held control voltage. Three attempts are recorded.
+- A loop run cost about 226 s of one core per 100 us at tt against a 60 s budget at chgtol 1e-15, and the CI runs of 26 and 27 December at 4e-15 took 7363 and 8147 s of wall time on 8 cores, over the 120-minute limit. With eight transistors fewer in the non-overlap generator, 5.1 fF on the restorer's R1 and R3, the KLU solver and ngspice's default of 1e-14, a tt loop run took 228 s of one core per 100 us against 324 s before, in one batch on a loaded machine, and the CI run of the figures above took 6155 s (record of design failures).
 - The divider's transistor netlist runs in the power bench only with its step held to 10 ns. Every other bench co-simulates its gate-level netlist.
 
 Each of these stands in signoff/pending with its figure.
