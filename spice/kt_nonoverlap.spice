@@ -25,7 +25,7 @@ XD2 PHI2 E2 VDD VSS kt_nonoverlap_delay
 
 * E follows PHI, so the gap between the phases is about 3.9 ns (3.5 ns at fast_hot, 4.9 ns at slow_cold)
 .subckt kt_nonoverlap_delay PHI E VDD VSS
-XMP1 D1 PHI VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ L = 6 um: delay grows as L squared, so one inverter gives the gap of three at 2 um
+XMP1 D1 PHI VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ L = 6 um: its weak drive sets the delay, and with only the short inverter as its load one stage gives the gap that three of 2 um gave
 XMN1 D1 PHI VSS VSS sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP4 E D1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ short, squares the edge into the NOR
 XMN4 E D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

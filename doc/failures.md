@@ -256,7 +256,7 @@ That is about 590 time points a period, a third of them rejected, and 55 % of th
 
   The project's CI of the commit after that run, which changed only the trim search's bookkeeping and comments, did not end within its 120 minutes either.
 
-- Attempt 7 (27 December): transistors and edges. The locked tt loop (the mismatch deck at nominal models, divider pins, 14 us from the nominal lock with every node saved, the last 10 us classed by the node that moved most in each step; direct run) held 579 accepted points a microsecond: 277 while only the ring moved, every one at the 3 ns limit, 169 in the non-overlap generator's delay cells at a median step of 0.09 ns, 75 in the restorer, 28 at the start-up aid's switches and 30 elsewhere. Raising the limit to 5, 10 or 20 ns cut the accepted points of that run from 8,132 to 6,518, 5,708 and 5,646, but the Newton iterations only from 38,403 to between 34,728 and 35,927, and the CPU time hardly: the points at the limit converge in few iterations, and the iterations sit at the edges. Each iteration evaluates every transistor: 40 static transistors added to the same run raised its load time by 45 %, and 30 more rsil and rhigh devices by 3 %. So the non-overlap generator's delay cells are now one inverter of L = 6 um and a short one in place of three of L = 2 um and a short one, eight transistors fewer with the same gaps (within 0.3 ns at every crossing, "Crossings" in the design review), and the sign-off uses the KLU solver. The tt loop with the divider's pins, code 32, 100 us from a dead supply, five runs at once beside six other runs of ours on the 8 cores (direct runs, 27 December): 324 s of one core as before, 306 s with KLU, 267 s with the new delay cells as well, 235 s at chgtol 1e-14 and 228 s with the capacitor on R3 too (fourth attempt under "Long steps into the restorer stopped runs at the default charge tolerance"), 30 % less in all. The model bench runs eight ngspice runs at a time again: its rounds run one after another, and in the faults group, where its planted fault reruns it at every corner with little else beside it, a round of four left cores idle (the faults group took 1231 s in the CI run of 27 December, where its work would have filled the 8 cores for about 630 s). The CI run of the commit that brings these changes (27 December, `.ci/run` on a clean clone with an empty HOME, 8 cores, no simulation of ours beside it) ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock with only the four pending rows failing, all three planted faults caught and no run stopped; its exit status was not captured, and both verdict lines pass the script's check. It took 6155 s of wall time and 45,335 s of user time against 8147 s and 59,892 s in the CI run before these changes: the spec group 5373 s against 6867 s and the faults group 733 s against 1231 s. That is within the 120-minute limit by 17 minutes and 3.4 times the 30-minute aim. Its locked frequencies moved by 0.003 % or less against that run (tt 1.06614 MHz untrimmed, code 42 at 0.1387 %, drift 0.2528 %; slow_cold code 4 at 0.2927 %, drift 0.6698 %), the model agreement by 0.0024 % or less (0.0827, 0.1567 and 0.0663 %), and the power to 2.2585 uW (non-overlap generator 0.1198 uW against 0.1246, restorer 0.1217 against 0.1191).
+- Attempt 7 (27 December): transistors and edges. The locked tt loop (the mismatch deck at nominal models, divider pins, 14 us from the nominal lock with every node saved, the last 10 us classed by the node that moved most in each step; direct run) held 579 accepted points a microsecond: 277 while only the ring moved, every one at the 3 ns limit, 169 in the non-overlap generator's delay cells at a median step of 0.09 ns, 75 in the restorer, 28 at the start-up aid's switches and 30 elsewhere. Raising the limit to 5, 10 or 20 ns cut the accepted points of that run from 8,132 to 6,518, 5,708 and 5,646, but the Newton iterations only from 38,403 to between 34,728 and 35,927, and the CPU time hardly: the points at the limit converge in few iterations, and the iterations sit at the edges. Each iteration evaluates every transistor: 40 static transistors added to the same run raised its load time by 45 %, and 30 more rsil and rhigh devices by 3 %. So the non-overlap generator's delay cells are now one inverter of L = 6 um and a short one in place of three of L = 2 um and a short one, eight transistors fewer with the same gaps (within 0.3 ns at every crossing, "Crossings" in the design review), and the sign-off uses the KLU solver. The tt loop with the divider's pins, code 32, 100 us from a dead supply, five runs at once beside six other runs of ours on the 8 cores (direct runs, 27 December): 324 s of one core as before, 306 s with KLU, 267 s with the new delay cells as well, 235 s at chgtol 1e-14 and 228 s with the capacitor on R3 too (fourth attempt under "Long steps into the restorer stopped runs at the default charge tolerance"), 30 % less in all. The model bench runs eight ngspice runs at a time again: its rounds run one after another, and in the faults group, where its planted fault reruns it at every corner with little else beside it, a round of four left cores idle (the faults group took 1231 s in the CI run of the commit giving the power bench 60 minutes, where its work would have filled the 8 cores for about 630 s). The CI run of the commit that brings these changes (27 December, `.ci/run` on a clean clone with an empty HOME, 8 cores, no simulation of ours beside it) ended SIGNOFF PASS for kt_core and SIGNOFF OPEN for the clock with only the four pending rows failing, all three planted faults caught and no run stopped; its exit status was not captured, and both verdict lines pass the script's check. It took 6155 s of wall time and 45,335 s of user time against 8147 s and 59,892 s in the CI run before these changes: the spec group 5373 s against 6867 s and the faults group 733 s against 1231 s. That is within the 120-minute limit by 17 minutes and 3.4 times the 30-minute aim. Its locked frequencies moved by 0.003 % or less against that run (tt 1.06614 MHz untrimmed, code 42 at 0.1387 %, drift 0.2528 %; slow_cold code 4 at 0.2927 %, drift 0.6698 %), the model agreement by 0.0024 % or less (0.0827, 0.1567 and 0.0663 %), and the power to 2.2585 uW (non-overlap generator 0.1198 uW against 0.1246, restorer 0.1217 against 0.1191).
 
 The budget is still missed, and the row stands under runtime on the pending list. The whole CI run of 24 December (`.ci/run` on a clean clone, 8 cores) took 7228 s of wall time, with divider and crossing runs of ours on the machine at the same time, against 30 minutes; the trim search (8 loop runs a corner), the supply deck (9 runs of 620 us) and the 30 mismatch samples make most of it, and the planted fault adds a loop run at tt after them.
 
