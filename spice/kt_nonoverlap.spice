@@ -1,9 +1,8 @@
 * Two non-overlapping phases from CLK, PHI1 while CLK is high
 * Each phase's NOR waits for the other phase, delayed by a long-channel inverter and a short one,
 * to fall, so the gap holds whatever the CLK edge. A starved ramp with a threshold detector gave a
-* 14 ns gap on less power, but stopped transient runs at its switching point. Two inverters in
-* place of four give the same gap with eight transistors fewer and fewer edges, and every
-* transistor costs simulation time at every time point of every loop run.
+* 14 ns gap on less power, but stopped transient runs at its switching point. Each delay is
+* two inverters, since every transistor and every edge costs time in every loop run.
 .subckt kt_nonoverlap CLK PHI1 PHI2 VDD VSS
 
 * PHASE GATES
